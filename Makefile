@@ -1,0 +1,28 @@
+# dulcet-biquad
+
+PYTHON ?= python3
+
+.PHONY: all logic test unit demo clean
+
+all: logic
+
+logic: build/logic/dulcet_cal.vvp
+
+build/logic/dulcet_cal.vvp: rtl/dulcet_cal.sv rtl/dulcet_cal_cosim.sv
+	mkdir -p build/logic
+	iverilog -g2012 -o $@ $^
+
+unit: logic
+	tclsh tests/test_ringdown.tcl
+	iverilog -g2012 -o build/logic/tb.vvp rtl/dulcet_cal.sv tests/tb_dulcet_cal.sv
+	vvp -n build/logic/tb.vvp
+
+test: unit
+	signoff run signoff/dulcet.toml; status=$$?; \
+	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
+
+demo: logic
+	signoff sim signoff/dulcet.toml top_cal --corner tt
+
+clean:
+	rm -rf build
