@@ -34,6 +34,7 @@ xblo lo lo_s vddd 0 sg13g2_buf_1
 xbhi hi hi_s vddd 0 sg13g2_buf_1
 
 * the IP, with 100 fF on each output
+.include spice/dulcet_analog.spice
 xdut vdd vddd 0 inp inn refp refn bpp bpn lpp lpn clk
 + a_f6 a_f5 a_f4 a_f3 a_f2 a_f1 a_f0 a_q5 a_q4 a_q3 a_q2 a_q1 a_q0
 + a_bias_en a_cal_en a_sel_q a_swap a_cmp_en a_qt1 a_qt0 cmp_out dulcet_analog

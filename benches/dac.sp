@@ -1,0 +1,193 @@
+frequency and Q DAC code sweep
+
+* supplies
+vsup supply 0 {vdd}
+rsup supply vdd 1
+vsupd vddd 0 {vddd}
+vss vss 0 0
+
+* reference currents
+* Fixed sources stand in for the bias outputs, so the sweep sees the DACs alone.
+iref_f vdd iinf 0.2u
+iref_q vdd iinq 0.2u
+
+* code bits through kit buffers
+vf0 f0logic 0 dc 0
+xbuff0 f0 f0logic vddd vss sg13g2_buf_1
+vf1 f1logic 0 dc 0
+xbuff1 f1 f1logic vddd vss sg13g2_buf_1
+vf2 f2logic 0 dc 0
+xbuff2 f2 f2logic vddd vss sg13g2_buf_1
+vf3 f3logic 0 dc 0
+xbuff3 f3 f3logic vddd vss sg13g2_buf_1
+vf4 f4logic 0 dc 0
+xbuff4 f4 f4logic vddd vss sg13g2_buf_1
+vf5 f5logic 0 dc 0
+xbuff5 f5 f5logic vddd vss sg13g2_buf_1
+vf6 f6logic 0 dc 0
+xbuff6 f6 f6logic vddd vss sg13g2_buf_1
+vq0 q0logic 0 dc 0
+xbufq0 q0 q0logic vddd vss sg13g2_buf_1
+vq1 q1logic 0 dc 0
+xbufq1 q1 q1logic vddd vss sg13g2_buf_1
+vq2 q2logic 0 dc 0
+xbufq2 q2 q2logic vddd vss sg13g2_buf_1
+vq3 q3logic 0 dc 0
+xbufq3 q3 q3logic vddd vss sg13g2_buf_1
+vq4 q4logic 0 dc 0
+xbufq4 q4 q4logic vddd vss sg13g2_buf_1
+vq5 q5logic 0 dc 0
+xbufq5 q5 q5logic vddd vss sg13g2_buf_1
+
+xfdac f6 f5 f4 f3 f2 f1 f0 iinf if0 if1 if2 ifa vdd vss fdac
+xqdac q5 q4 q3 q2 q1 q0 iinq igq igb vdd vss qdac
+
+* receiver diodes like an OTA iref input
+vmif0 if0 dif0 0
+xdif0 dif0 dif0 vss vss sg13_lv_nmos w=2u l=2u
+cw_if0 if0 vss 10f ; wire load estimate
+vmif1 if1 dif1 0
+xdif1 dif1 dif1 vss vss sg13_lv_nmos w=2u l=2u
+cw_if1 if1 vss 10f ; wire load estimate
+vmif2 if2 dif2 0
+xdif2 dif2 dif2 vss vss sg13_lv_nmos w=2u l=2u
+cw_if2 if2 vss 10f ; wire load estimate
+vmifa ifa difa 0
+xdifa difa difa vss vss sg13_lv_nmos w=2u l=2u
+cw_ifa ifa vss 10f ; wire load estimate
+vmigq igq digq 0
+xdigq digq digq vss vss sg13_lv_nmos w=2u l=2u
+cw_igq igq vss 10f ; wire load estimate
+vmigb igb digb 0
+xdigb digb digb vss vss sg13_lv_nmos w=2u l=2u
+cw_igb igb vss 10f ; wire load estimate
+
+.control
+set num_threads=1
+let fcur = vector(128)
+let fspread = vector(128)
+let qgq = vector(64)
+let qgb = vector(64)
+let code = 0
+let bit = 0
+let rest = 0
+let idd = -1
+
+* find the logic level
+op
+let high = v(vddd)
+set vlogic = "$&high"
+destroy
+
+* sweep the frequency code
+echo "sweeping fdac codes 0 to 127"
+while code < 128
+  let rest = code
+  let bit = 0
+  while bit < 7
+    if rest % 2 = 1
+      alter vf$&bit dc = $vlogic
+    else
+      alter vf$&bit dc = 0
+    end
+    let rest = floor(rest/2)
+    let bit = bit + 1
+  end
+  op
+  let const.fcur[code] = i(vmif0)
+  let mean = (i(vmif0) + i(vmif1) + i(vmif2) + i(vmifa))/4
+  let deviation = abs(i(vmif0) - mean) + abs(i(vmif1) - mean) + abs(i(vmif2) - mean) + abs(i(vmifa) - mean)
+  let const.fspread[code] = deviation/mean
+  destroy
+  let code = code + 1
+end
+
+* sweep the Q code
+echo "sweeping qdac codes 0 to 63"
+let code = 0
+while code < 64
+  let rest = code
+  let bit = 0
+  while bit < 6
+    if rest % 2 = 1
+      alter vq$&bit dc = $vlogic
+    else
+      alter vq$&bit dc = 0
+    end
+    let rest = floor(rest/2)
+    let bit = bit + 1
+  end
+  op
+  let const.qgq[code] = i(vmigq)
+  let const.qgb[code] = i(vmigb)
+  destroy
+  let code = code + 1
+end
+
+* supply current at mid code
+* The output currents are subtracted, so idd covers the DACs' own branches.
+echo "mid code supply current"
+alter vf6 dc = $vlogic
+alter vf5 dc = 0
+alter vf4 dc = 0
+alter vf3 dc = 0
+alter vf2 dc = 0
+alter vf1 dc = 0
+alter vf0 dc = 0
+alter vq5 dc = $vlogic
+alter vq4 dc = 0
+alter vq3 dc = 0
+alter vq2 dc = 0
+alter vq1 dc = 0
+alter vq0 dc = 0
+op
+let outputs = i(vmif0) + i(vmif1) + i(vmif2) + i(vmifa) + i(vmigq) + i(vmigb)
+let const.idd = -i(vsup) - outputs - 0.4u
+destroy
+
+* frequency DAC figures
+let fstep = (fcur[127] - fcur[0])/127
+let fsteps = fcur[1,127] - fcur[0,126]
+let fdnlworst = vecmax(abs(fsteps/fstep - 1))
+let fx0 = fcur[0]/0.725u
+let fx127 = fcur[127]/0.725u
+let spreadworst = vecmax(fspread)
+
+* Q DAC figures
+let qratio = qgb/qgq
+let qstep = (qgb[63] - qgb[0])/63
+let qsteps = qgb[1,63] - qgb[0,62]
+let qdnlworst = vecmax(abs(qsteps/qstep - 1))
+
+* report
+if idd <= 0
+  echo "error: DAC supply current not measured"
+end
+if fstep <= 0
+  echo "error: frequency DAC output does not rise with code"
+else
+  if qstep <= 0
+    echo "error: Q DAC output does not rise with code"
+  else
+    let lsbna = fstep*1e9
+    let spreadpct = spreadworst*100
+    let ratio0 = qratio[0]
+    let ratio63 = qratio[63]
+    let igqua = qgq[0]*1e6
+    let iddua = idd*1e6
+    echo "fdac outputs sum of deviations $&spreadpct %, igq $&igqua uA"
+    echo "fdac_lsb_na = $&lsbna"
+    echo "fdac_dnl_lsb = $&fdnlworst"
+    echo "fdac_x0 = $&fx0"
+    echo "fdac_x127 = $&fx127"
+    echo "qdac_ratio0 = $&ratio0"
+    echo "qdac_ratio63 = $&ratio63"
+    echo "qdac_dnl_lsb = $&qdnlworst"
+    if idd > 0
+      echo "idd_ua = $&iddua"
+    end
+  end
+end
+.endc
+
+.end
