@@ -6,7 +6,7 @@ module dulcet_cal #(
     parameter int FSETTLE       = 14,
     parameter int QSETTLE       = 15,
     parameter int DONE_CYCLES   = 1,
-    parameter logic [5:0] QPRESET = 6'd14
+    parameter logic [5:0] QPRESET = 6'd18
 ) (
     input  logic       clk,
     input  logic       rst_n,

@@ -12,12 +12,12 @@ xg1 lpp lpn bpn bpp if1 vcm vdd vss ota rdeg=42 wpair=20
 xg2 bpp bpn lpp lpn if2 vcm vdd vss ota rdeg=42 wpair=20
 
 * damping path through X
-* gq runs at half the loop tail with twice the degeneration, so its T matches the loop.
-xgq bpp bpn xp xn igq vcm vdd vss ota rdeg=84 wpair=10
+* gq runs at half the loop tail, and its degeneration puts Q near 1.4 at Q code 0.
+xgq bpp bpn xp xn igq vcm vdd vss ota rdeg=42 wpair=10
 xga xp xn bpn bpp ifa vcm vdd vss ota rdeg=42 wpair=20
 
 * gB as a resistor at X, output tied back to its input
-xgb xp xn xn xp igb vcm vdd vss ota rdeg=2 wpair=20
+xgb xp xn xn xp igb vcm vdd vss ota rdeg=0.1 wdeg=10 wpair=40
 
 * integrating capacitors, four 1 pF units per side
 xcbp1 bpp vss cap_cmim w=25.82u l=25.82u

@@ -169,25 +169,17 @@ xswitch0 sum f0 drain0 vss sg13_lv_nmos w=1u l=0.13u
 xcascode0 drain0 iin cell0 vss sg13_lv_nmos w=1u l=2u ng=1
 xunit0_0 cell0 ncas vss vss sg13_lv_nmos w=1u l=2u
 
-* output mirror, 1:2 into each output
+* output mirror, 1:1 into each output
 xpa sum sum vdd vdd sg13_lv_pmos w=2u l=4u ; long for output resistance
 xpb sum sum vdd vdd sg13_lv_pmos w=2u l=4u
 xpif0_0 if0 sum vdd vdd sg13_lv_pmos w=2u l=4u
 xpif0_1 if0 sum vdd vdd sg13_lv_pmos w=2u l=4u
-xpif0_2 if0 sum vdd vdd sg13_lv_pmos w=2u l=4u
-xpif0_3 if0 sum vdd vdd sg13_lv_pmos w=2u l=4u
 xpif1_0 if1 sum vdd vdd sg13_lv_pmos w=2u l=4u
 xpif1_1 if1 sum vdd vdd sg13_lv_pmos w=2u l=4u
-xpif1_2 if1 sum vdd vdd sg13_lv_pmos w=2u l=4u
-xpif1_3 if1 sum vdd vdd sg13_lv_pmos w=2u l=4u
 xpif2_0 if2 sum vdd vdd sg13_lv_pmos w=2u l=4u
 xpif2_1 if2 sum vdd vdd sg13_lv_pmos w=2u l=4u
-xpif2_2 if2 sum vdd vdd sg13_lv_pmos w=2u l=4u
-xpif2_3 if2 sum vdd vdd sg13_lv_pmos w=2u l=4u
 xpifa_0 ifa sum vdd vdd sg13_lv_pmos w=2u l=4u
 xpifa_1 ifa sum vdd vdd sg13_lv_pmos w=2u l=4u
-xpifa_2 ifa sum vdd vdd sg13_lv_pmos w=2u l=4u
-xpifa_3 ifa sum vdd vdd sg13_lv_pmos w=2u l=4u
 
 cw_sum sum vss 10f ; wire load estimate
 cw_iin iin vss 2f ; wire load estimate

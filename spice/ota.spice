@@ -1,65 +1,66 @@
 * Degenerated subthreshold transconductor
 
-.subckt ota inp inn outp outn iref vcm vdd vss rdeg=42 wpair=20
+.subckt ota inp inn outp outn iref vcm vdd vss rdeg=42 wdeg=0.5 wpair=20
 
 * reference diode, one unit of iref
 xmref iref iref vss vss sg13_lv_nmos w=2u l=2u
 
-* split tails, two units each so the tail is 4 x iref
-xmtp sp iref vss vss sg13_lv_nmos w=4u l=2u
-xmtn sn iref vss vss sg13_lv_nmos w=4u l=2u
+* split tails, four units a side
+xmtp sp iref vss vss sg13_lv_nmos w=8u l=2u ng=4
+xmtn sn iref vss vss sg13_lv_nmos w=8u l=2u ng=4
 
 * input pair, wide to stay in weak inversion
-xm1 c1 inp sp vss sg13_lv_nmos w={wpair*1u} l=1u
-xm2 c2 inn sn vss sg13_lv_nmos w={wpair*1u} l=1u
+xm1 foldn inp sp vss sg13_lv_nmos w={wpair*1u} l=1u ng=4
+xm2 foldp inn sn vss sg13_lv_nmos w={wpair*1u} l=1u ng=4
 
-* degeneration split at its midpoint, which carries the cascode bias
-xrdp sp cs vss rppd w=0.5u l={rdeg*0.5u}
-xrdn cs sn vss rppd w=0.5u l={rdeg*0.5u}
+* degeneration, two halves of rdeg squares for a symmetric layout
+* A wide strip keeps the contact resistance out of a near-zero degeneration.
+xrdp sp cs vss rppd w={wdeg*1u} l={rdeg*wdeg*1u}
+xrdn cs sn vss rppd w={wdeg*1u} l={rdeg*wdeg*1u}
 
-* cascode gate rides one weak diode above the pair source
-* The diode current returns through the tails, so each input device carries 1/16 unit less.
-xmcb vcasn vcasn cs vss sg13_lv_nmos w=0.3u l=3u
-xmpb vcasn vbp vdd vdd sg13_lv_pmos w=0.5u l=2u
+* PMOS bias, one unit through a cascoded sink
+xmnb nb iref vss vss sg13_lv_nmos w=2u l=2u
+xmnbc vbp vcasn nb vss sg13_lv_nmos w=2u l=1u
+xmpb vbp vbp vdd vdd sg13_lv_pmos w=2u l=4u
 
-* NMOS cascodes, crossed so that inp raises outp
-xmc1 outn vcasn c1 vss sg13_lv_nmos w={wpair*0.5u} l=0.5u
-xmc2 outp vcasn c2 vss sg13_lv_nmos w={wpair*0.5u} l=0.5u
+* fold sources, seven units a side, since they sit at a lower drain voltage than their diode
+xmsp foldp vbp vdd vdd sg13_lv_pmos w=15u l=4u ng=3
+xmsn foldn vbp vdd vdd sg13_lv_pmos w=15u l=4u ng=3
 
-* PMOS bias diode
-xmnb vbp iref vss vss sg13_lv_nmos w=2u l=2u
-xmpd vbp vbp vdd vdd sg13_lv_pmos w=2u l=2u
+* PMOS cascodes, crossed so that inp raises outp
+xmcp outp vcasp foldp vdd sg13_lv_pmos w=4u l=1u
+xmcn outn vcasp foldn vdd sg13_lv_pmos w=4u l=1u
 
-* cascoded PMOS loads
-xmlp ap vbp vdd vdd sg13_lv_pmos w=5u l=2u
-xmln an vbp vdd vdd sg13_lv_pmos w=5u l=2u
-xmcp outp vcasp ap vdd sg13_lv_pmos w=4u l=0.5u
-xmcn outn vcasp an vdd sg13_lv_pmos w=4u l=0.5u
+* NMOS output sinks under cascodes, steered by the common-mode loop
+xmkp outp vcasn np vss sg13_lv_nmos w=4u l=1u
+xmkn outn vcasn nn vss sg13_lv_nmos w=4u l=1u
+xmcsp np vcmfb vss vss sg13_lv_nmos w=6u l=2u
+xmcsn nn vcmfb vss vss sg13_lv_nmos w=6u l=2u
 
-* PMOS cascode bias
-xmpc vcasp vcasp vdd vdd sg13_lv_pmos w=0.3u l=8u
-xmnc vcasp iref vss vss sg13_lv_nmos w=0.5u l=2u
+* cascode gates from long diodes, which sit in moderate inversion above the cascodes
+xmpv vcasn vbp vdd vdd sg13_lv_pmos w=1u l=4u
+xmnv vcasn vcasn vss vss sg13_lv_nmos w=0.3u l=10u
+xmnw vcasp iref vss vss sg13_lv_nmos w=1u l=2u
+xmpw vcasp vcasp vdd vdd sg13_lv_pmos w=0.5u l=10u
 
-* source followers for common-mode sense
+* source followers for common-mode sense, a quarter unit each
 xmfp vdd outp fp vss sg13_lv_nmos w=2u l=1u
 xmfn vdd outn fn vss sg13_lv_nmos w=2u l=1u
 xmfr vdd vcm fr vss sg13_lv_nmos w=2u l=1u
-xmsp fp iref vss vss sg13_lv_nmos w=1u l=2u
-xmsn fn iref vss vss sg13_lv_nmos w=1u l=2u
-xmsr fr iref vss vss sg13_lv_nmos w=1u l=2u
+xmsfp fp iref vss vss sg13_lv_nmos w=0.5u l=2u
+xmsfn fn iref vss vss sg13_lv_nmos w=0.5u l=2u
+xmsfr fr iref vss vss sg13_lv_nmos w=0.5u l=2u
 
-* sense resistors, a few hundred kOhm kept off the integrating nodes
-xrsp fp cms vss rppd w=0.5u l=577u
-xrsn fn cms vss rppd w=0.5u l=577u
+* sense resistors, 100 kOhm each, kept off the integrating nodes
+xrsp fp cms vss rppd w=0.5u l=192u
+xrsn fn cms vss rppd w=0.5u l=192u
 
-* common-mode amplifier, PMOS pair for headroom
-xmct ct vbp vdd vdd sg13_lv_pmos w=2u l=2u
-xmca vss cms ct vdd sg13_lv_pmos w=4u l=1u
-xmcr vcmfb fr ct vdd sg13_lv_pmos w=4u l=1u
+* common-mode amplifier, degenerated PMOS pair so that its gain barely grows with the tail
+xmct ct vbp vdd vdd sg13_lv_pmos w=2u l=4u
+xrca ct ca vss rppd w=0.5u l=250u
+xrcb ct cb vss rppd w=0.5u l=250u
+xmca vss cms ca vdd sg13_lv_pmos w=4u l=1u
+xmcb vcmfb fr cb vdd sg13_lv_pmos w=4u l=1u
 xmcd vcmfb vcmfb vss vss sg13_lv_nmos w=2u l=2u
-
-* correction sinks at the cascode sources
-xmkp c2 vcmfb vss vss sg13_lv_nmos w=2u l=2u
-xmkn c1 vcmfb vss vss sg13_lv_nmos w=2u l=2u
 
 .ends ota

@@ -1,21 +1,22 @@
 * dulcet-biquad Q DAC
 
 .subckt qdac q5 q4 q3 q2 q1 q0 iin igq igb vdd vss
-* The slope of igb/igq is one unit over nine fixed fingers of width wfixed/9,
-* so wfixed alone retunes it. Fingers stay near 1 um to avoid narrow-width skew.
-.param wfixed=9.29u
+* The gB fixed part is a little smaller than the gq one, so that Q sits below
+* 1.5 at code 0 and passes 10 at code 63 with margin. Fingers stay near 1 um
+* to avoid narrow-width skew.
+.param wfixq=10.2u wfixb=9.7u
 
 * reference input, stacked diodes
 * The top diode biases every cascode gate to hold the units at the drain voltage
 * of the bottom diode.
-xintop iin iin ncas vss sg13_lv_nmos w=20.75u l=4u ng=21
-xin ncas ncas vss vss sg13_lv_nmos w=20.75u l=4u ng=21 ; sets igq, trimmed at tt
+xintop iin iin ncas vss sg13_lv_nmos w=22.7u l=4u ng=23
+xin ncas ncas vss vss sg13_lv_nmos w=22.7u l=4u ng=23 ; sets igq, trimmed at tt
 
 * fixed parts, one for each output
-xfixedqc sumq iin fixedq vss sg13_lv_nmos w={wfixed} l=4u ng=9
-xfixedq fixedq ncas vss vss sg13_lv_nmos w={wfixed} l=4u ng=9
-xfixedbc sumb iin fixedb vss sg13_lv_nmos w={wfixed} l=4u ng=9
-xfixedb fixedb ncas vss vss sg13_lv_nmos w={wfixed} l=4u ng=9
+xfixedqc sumq iin fixedq vss sg13_lv_nmos w={wfixq} l=4u ng=10
+xfixedq fixedq ncas vss vss sg13_lv_nmos w={wfixq} l=4u ng=10
+xfixedbc sumb iin fixedb vss sg13_lv_nmos w={wfixb} l=4u ng=10
+xfixedb fixedb ncas vss vss sg13_lv_nmos w={wfixb} l=4u ng=10
 
 * bit 5, 32 units
 xswitch5 sumb q5 drain5 vss sg13_lv_nmos w=1u l=0.13u
@@ -104,17 +105,13 @@ xswitch0 sumb q0 drain0 vss sg13_lv_nmos w=1u l=0.13u
 xcascode0 drain0 iin cell0 vss sg13_lv_nmos w=1u l=4u ng=1
 xunit0_0 cell0 ncas vss vss sg13_lv_nmos w=1u l=4u
 
-* output mirrors, 1:4
+* output mirrors, 1:2
 xpq sumq sumq vdd vdd sg13_lv_pmos w=4u l=4u ; long for output resistance
 xpb sumb sumb vdd vdd sg13_lv_pmos w=4u l=4u
 xpigq_0 igq sumq vdd vdd sg13_lv_pmos w=4u l=4u
 xpigq_1 igq sumq vdd vdd sg13_lv_pmos w=4u l=4u
-xpigq_2 igq sumq vdd vdd sg13_lv_pmos w=4u l=4u
-xpigq_3 igq sumq vdd vdd sg13_lv_pmos w=4u l=4u
 xpigb_0 igb sumb vdd vdd sg13_lv_pmos w=4u l=4u
 xpigb_1 igb sumb vdd vdd sg13_lv_pmos w=4u l=4u
-xpigb_2 igb sumb vdd vdd sg13_lv_pmos w=4u l=4u
-xpigb_3 igb sumb vdd vdd sg13_lv_pmos w=4u l=4u
 
 cw_sumq sumq vss 2f ; wire load estimate
 cw_sumb sumb vss 2f ; wire load estimate
