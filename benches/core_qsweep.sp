@@ -1,7 +1,6 @@
 biquad core Q sweep at the fcode that tunes f0 to 1 MHz
 
-.param fbit6=0 fbit5=0 fbit4=0 fbit3=0 fbit2=0 fbit1=0 fbit0=0
-.param qbit5=0 qbit4=0 qbit3=0 qbit2=0 qbit1=0 qbit0=0
+.param fcode=64 qcode=18
 
 * supplies
 vsup supply 0 {vdd}
@@ -11,15 +10,17 @@ rsupd supplyd vddd 1
 vss vss 0 0
 
 * enable and code bits through kit buffers
+* Each bit source takes its bit from the code parameters, so a code is set
+* by two alterparam lines.
 ven enlogic vss {vddd}
 xben en enlogic vddd vss sg13g2_buf_1
-vf6 lf6 vss {vddd*fbit6}
-vf5 lf5 vss {vddd*fbit5}
-vf4 lf4 vss {vddd*fbit4}
-vf3 lf3 vss {vddd*fbit3}
-vf2 lf2 vss {vddd*fbit2}
-vf1 lf1 vss {vddd*fbit1}
-vf0 lf0 vss {vddd*fbit0}
+vf6 lf6 vss {vddd*(floor(fcode/64) - 2*floor(fcode/128))}
+vf5 lf5 vss {vddd*(floor(fcode/32) - 2*floor(fcode/64))}
+vf4 lf4 vss {vddd*(floor(fcode/16) - 2*floor(fcode/32))}
+vf3 lf3 vss {vddd*(floor(fcode/8) - 2*floor(fcode/16))}
+vf2 lf2 vss {vddd*(floor(fcode/4) - 2*floor(fcode/8))}
+vf1 lf1 vss {vddd*(floor(fcode/2) - 2*floor(fcode/4))}
+vf0 lf0 vss {vddd*(fcode - 2*floor(fcode/2))}
 xbf6 f6 lf6 vddd vss sg13g2_buf_1
 xbf5 f5 lf5 vddd vss sg13g2_buf_1
 xbf4 f4 lf4 vddd vss sg13g2_buf_1
@@ -27,12 +28,12 @@ xbf3 f3 lf3 vddd vss sg13g2_buf_1
 xbf2 f2 lf2 vddd vss sg13g2_buf_1
 xbf1 f1 lf1 vddd vss sg13g2_buf_1
 xbf0 f0 lf0 vddd vss sg13g2_buf_1
-vq5 lq5 vss {vddd*qbit5}
-vq4 lq4 vss {vddd*qbit4}
-vq3 lq3 vss {vddd*qbit3}
-vq2 lq2 vss {vddd*qbit2}
-vq1 lq1 vss {vddd*qbit1}
-vq0 lq0 vss {vddd*qbit0}
+vq5 lq5 vss {vddd*(floor(qcode/32) - 2*floor(qcode/64))}
+vq4 lq4 vss {vddd*(floor(qcode/16) - 2*floor(qcode/32))}
+vq3 lq3 vss {vddd*(floor(qcode/8) - 2*floor(qcode/16))}
+vq2 lq2 vss {vddd*(floor(qcode/4) - 2*floor(qcode/8))}
+vq1 lq1 vss {vddd*(floor(qcode/2) - 2*floor(qcode/4))}
+vq0 lq0 vss {vddd*(qcode - 2*floor(qcode/2))}
 xbq5 q5 lq5 vddd vss sg13g2_buf_1
 xbq4 q4 lq4 vddd vss sg13g2_buf_1
 xbq3 q3 lq3 vddd vss sg13g2_buf_1
@@ -63,261 +64,329 @@ clpn lpn vss 100f
 .control
 set num_threads=1
 save bpp bpn
+
+* turn off the transient operating point
+* When stepping fails, ngspice otherwise takes the state at the end of a 10 us
+* transient as the operating point. Slow nodes are still moving then, and f0
+* came out up to 4% low, so a point that does not converge must stop the run.
+optran 1 1 1 0 1m 0
+
+* search and sweep state
+* Every vector that must outlive an AC plot is created here, in the const plot.
+* Phase 1 searches fcode, phase 2 sweeps the Q grid, phase 3 measures the
+* Q target codes and phase 4 reports.
+let phase = 1
+let fnow = 64
+let qnow = 18
+let searchq = 18
+let good = 0
+let fcentre = 0
+let qvalue = 0
 let failed = 0
-let fcode = 0
-let qcode = 20
-let fcenter = 0
-let qv = 0
-let flo = 0
-let fhi = 0
-
-* search fcode MSB first at a mid Q code
-* A trial bit is kept while f0 stays below 1 MHz.
-let step = 64
-while step >= 1
-  let trial = fcode + step
-  let bit = floor(trial/1) - 2*floor(trial/2)
-  alterparam fbit0 = $&bit
-  let bit = floor(trial/2) - 2*floor(trial/4)
-  alterparam fbit1 = $&bit
-  let bit = floor(trial/4) - 2*floor(trial/8)
-  alterparam fbit2 = $&bit
-  let bit = floor(trial/8) - 2*floor(trial/16)
-  alterparam fbit3 = $&bit
-  let bit = floor(trial/16) - 2*floor(trial/32)
-  alterparam fbit4 = $&bit
-  let bit = floor(trial/32) - 2*floor(trial/64)
-  alterparam fbit5 = $&bit
-  let bit = floor(trial/64) - 2*floor(trial/128)
-  alterparam fbit6 = $&bit
-  let bit = floor(qcode/1) - 2*floor(qcode/2)
-  alterparam qbit0 = $&bit
-  let bit = floor(qcode/2) - 2*floor(qcode/4)
-  alterparam qbit1 = $&bit
-  let bit = floor(qcode/4) - 2*floor(qcode/8)
-  alterparam qbit2 = $&bit
-  let bit = floor(qcode/8) - 2*floor(qcode/16)
-  alterparam qbit3 = $&bit
-  let bit = floor(qcode/16) - 2*floor(qcode/32)
-  alterparam qbit4 = $&bit
-  let bit = floor(qcode/32) - 2*floor(qcode/64)
-  alterparam qbit5 = $&bit
-  reset
-  let flo = 0
-  let fhi = 0
-  ac dec 60 300k 3meg
-  let hm = mag(v(bpp)-v(bpn))
-  meas ac hpk max hm
-  let lev = hpk/sqrt(2)
-  meas ac flo when hm=lev rise=1
-  meas ac fhi when hm=lev fall=1
-  if flo <= 0 | fhi <= flo
-    let failed = failed + 1
-  end
-  let fcenter = sqrt(flo*fhi)
-  let qv = fcenter/(fhi - flo)
-  destroy all
-  echo "fsearch: fcode $&trial fcenter $&fcenter"
-  if fcenter < 1e6
-    let fcode = trial
-    let fbelow = fcenter
-  end
-  let step = floor(step/2)
-end
-
-* take the next code up if it lands nearer
-if fcode < 127
-  let trial = fcode + 1
-  let bit = floor(trial/1) - 2*floor(trial/2)
-  alterparam fbit0 = $&bit
-  let bit = floor(trial/2) - 2*floor(trial/4)
-  alterparam fbit1 = $&bit
-  let bit = floor(trial/4) - 2*floor(trial/8)
-  alterparam fbit2 = $&bit
-  let bit = floor(trial/8) - 2*floor(trial/16)
-  alterparam fbit3 = $&bit
-  let bit = floor(trial/16) - 2*floor(trial/32)
-  alterparam fbit4 = $&bit
-  let bit = floor(trial/32) - 2*floor(trial/64)
-  alterparam fbit5 = $&bit
-  let bit = floor(trial/64) - 2*floor(trial/128)
-  alterparam fbit6 = $&bit
-  let bit = floor(qcode/1) - 2*floor(qcode/2)
-  alterparam qbit0 = $&bit
-  let bit = floor(qcode/2) - 2*floor(qcode/4)
-  alterparam qbit1 = $&bit
-  let bit = floor(qcode/4) - 2*floor(qcode/8)
-  alterparam qbit2 = $&bit
-  let bit = floor(qcode/8) - 2*floor(qcode/16)
-  alterparam qbit3 = $&bit
-  let bit = floor(qcode/16) - 2*floor(qcode/32)
-  alterparam qbit4 = $&bit
-  let bit = floor(qcode/32) - 2*floor(qcode/64)
-  alterparam qbit5 = $&bit
-  reset
-  let flo = 0
-  let fhi = 0
-  ac dec 60 300k 3meg
-  let hm = mag(v(bpp)-v(bpn))
-  meas ac hpk max hm
-  let lev = hpk/sqrt(2)
-  meas ac flo when hm=lev rise=1
-  meas ac fhi when hm=lev fall=1
-  if flo <= 0 | fhi <= flo
-    let failed = failed + 1
-  end
-  let fcenter = sqrt(flo*fhi)
-  let qv = fcenter/(fhi - flo)
-  destroy all
-  echo "fsearch: fcode $&trial fcenter $&fcenter"
-  if abs(fcenter - 1e6) < abs(fbelow - 1e6)
-    let fcode = trial
-  end
-end
-
-* sweep Q on a coarse code grid
-let qgrid = vector(8)*9
-let qgrid[7] = 63
-let qmeas = vector(8)
+let steps = 0
+let lowcode = -1
+let lowf = 0
+let lowq = 0
+let highcode = 128
+let highf = 0
+let highq = 0
+let fcode = 64
+let searchok = 0
+let inrange = 0
+let grid = vector(8)*9
+let grid[7] = 63
 let index = 0
-while index < 8
-  let qcode = qgrid[index]
-  let bit = floor(fcode/1) - 2*floor(fcode/2)
-  alterparam fbit0 = $&bit
-  let bit = floor(fcode/2) - 2*floor(fcode/4)
-  alterparam fbit1 = $&bit
-  let bit = floor(fcode/4) - 2*floor(fcode/8)
-  alterparam fbit2 = $&bit
-  let bit = floor(fcode/8) - 2*floor(fcode/16)
-  alterparam fbit3 = $&bit
-  let bit = floor(fcode/16) - 2*floor(fcode/32)
-  alterparam fbit4 = $&bit
-  let bit = floor(fcode/32) - 2*floor(fcode/64)
-  alterparam fbit5 = $&bit
-  let bit = floor(fcode/64) - 2*floor(fcode/128)
-  alterparam fbit6 = $&bit
-  let bit = floor(qcode/1) - 2*floor(qcode/2)
-  alterparam qbit0 = $&bit
-  let bit = floor(qcode/2) - 2*floor(qcode/4)
-  alterparam qbit1 = $&bit
-  let bit = floor(qcode/4) - 2*floor(qcode/8)
-  alterparam qbit2 = $&bit
-  let bit = floor(qcode/8) - 2*floor(qcode/16)
-  alterparam qbit3 = $&bit
-  let bit = floor(qcode/16) - 2*floor(qcode/32)
-  alterparam qbit4 = $&bit
-  let bit = floor(qcode/32) - 2*floor(qcode/64)
-  alterparam qbit5 = $&bit
-  reset
-  let flo = 0
-  let fhi = 0
-  ac dec 60 300k 3meg
-  let hm = mag(v(bpp)-v(bpn))
-  meas ac hpk max hm
-  let lev = hpk/sqrt(2)
-  meas ac flo when hm=lev rise=1
-  meas ac fhi when hm=lev fall=1
-  if flo <= 0 | fhi <= flo
-    let failed = failed + 1
-  end
-  let fcenter = sqrt(flo*fhi)
-  let qv = fcenter/(fhi - flo)
-  destroy all
-  let qmeas[index] = qv
-  echo "qsweep: qcode $&qcode Q $&qv fcenter $&fcenter"
-  let index = index + 1
-end
-let qlow = qmeas[0]
-let qhigh = qmeas[7]
-
-* place Q = 2, 4 and 8 by interpolation, then measure each code
+let qmeas = vector(64)*0
+let fmeas = vector(64)*0
+let qstate = vector(64)*0
 let targets = vector(3)
 let targets[0] = 2
 let targets[1] = 4
 let targets[2] = 8
-let qcodes = vector(3)
-let qfound = vector(3)
-let fcfound = vector(3)
+let tcodes = vector(3)*0 - 1
+let tslope = vector(3)*0
+let tstage = vector(3)*0
+let tnext = vector(3)*0 - 1
 let tindex = 0
-while tindex < 3
-  let target = targets[tindex]
-  let qcode = -1
-  let index = 0
-  while index < 7
-    if qmeas[index] <= target and qmeas[index+1] > target
-      let qcode = qgrid[index] + (target - qmeas[index])*(qgrid[index+1] - qgrid[index])/(qmeas[index+1] - qmeas[index])
-      let qcode = floor(qcode + 0.5)
-    end
-    let index = index + 1
-  end
-  if qcode < 0
-    echo "qsweep: Q = $&target is out of reach"
-    let failed = failed + 1
-    let qcode = 0
-  end
-  let bit = floor(fcode/1) - 2*floor(fcode/2)
-  alterparam fbit0 = $&bit
-  let bit = floor(fcode/2) - 2*floor(fcode/4)
-  alterparam fbit1 = $&bit
-  let bit = floor(fcode/4) - 2*floor(fcode/8)
-  alterparam fbit2 = $&bit
-  let bit = floor(fcode/8) - 2*floor(fcode/16)
-  alterparam fbit3 = $&bit
-  let bit = floor(fcode/16) - 2*floor(fcode/32)
-  alterparam fbit4 = $&bit
-  let bit = floor(fcode/32) - 2*floor(fcode/64)
-  alterparam fbit5 = $&bit
-  let bit = floor(fcode/64) - 2*floor(fcode/128)
-  alterparam fbit6 = $&bit
-  let bit = floor(qcode/1) - 2*floor(qcode/2)
-  alterparam qbit0 = $&bit
-  let bit = floor(qcode/2) - 2*floor(qcode/4)
-  alterparam qbit1 = $&bit
-  let bit = floor(qcode/4) - 2*floor(qcode/8)
-  alterparam qbit2 = $&bit
-  let bit = floor(qcode/8) - 2*floor(qcode/16)
-  alterparam qbit3 = $&bit
-  let bit = floor(qcode/16) - 2*floor(qcode/32)
-  alterparam qbit4 = $&bit
-  let bit = floor(qcode/32) - 2*floor(qcode/64)
-  alterparam qbit5 = $&bit
+let code = 0
+let nextcode = 0
+let pending = 0
+let target = 0
+
+while phase < 4
+
+  * set both codes and sweep
+  alterparam fcode = $&fnow
+  alterparam qcode = $&qnow
   reset
-  let flo = 0
-  let fhi = 0
-  ac dec 60 300k 3meg
-  let hm = mag(v(bpp)-v(bpn))
-  meas ac hpk max hm
-  let lev = hpk/sqrt(2)
-  meas ac flo when hm=lev rise=1
-  meas ac fhi when hm=lev fall=1
-  if flo <= 0 | fhi <= flo
+  ac dec 500 200k 5meg
+
+  * take f0 and Q from the -3 dB points
+  let gain = mag(v(bpp) - v(bpn))
+  let peak = 0
+  let fleft = 0
+  let fright = 0
+  meas ac peak max gain
+  let level = peak/sqrt(2)
+  meas ac fleft when gain=level rise=1
+  meas ac fright when gain=level fall=1
+  let good = 0
+  if peak > 0 & fleft > 0 & fright > fleft
+    let good = 1
+    let fcentre = sqrt(fleft*fright)
+    let qvalue = fcentre/(fright - fleft)
+  else
     let failed = failed + 1
+    echo "core_qsweep: no -3 dB band at fcode $&fnow qcode $&qnow"
   end
-  let fcenter = sqrt(flo*fhi)
-  let qv = fcenter/(fhi - flo)
   destroy all
-  let qcodes[tindex] = qcode
-  let qfound[tindex] = qv
-  let fcfound[tindex] = fcenter
-  echo "qsweep: target $&target qcode $&qcode Q $&qv fcenter $&fcenter"
-  let tindex = tindex + 1
+
+  * frequency search
+  * Start at mid code and take one end code for the other side of 1 MHz,
+  * then interpolate between the bracketing codes until they are adjacent.
+  if phase = 1
+    let steps = steps + 1
+    if good = 1
+      echo "fsearch: fcode $&fnow f0 $&fcentre Q $&qvalue"
+      if fcentre < 1e6
+        let lowcode = fnow
+        let lowf = fcentre
+        let lowq = qvalue
+      else
+        let highcode = fnow
+        let highf = fcentre
+        let highq = qvalue
+      end
+    end
+    if highcode - lowcode = 1
+      let searchok = 1
+      let phase = 2
+      if lowcode < 0
+        let fcode = 0
+        let qmeas[searchq] = highq
+        let fmeas[searchq] = highf
+        echo "fsearch: f0 is above 1 MHz at fcode 0"
+      else
+        if highcode > 127
+          let fcode = 127
+          let qmeas[searchq] = lowq
+          let fmeas[searchq] = lowf
+          echo "fsearch: f0 is below 1 MHz at fcode 127"
+        else
+          let inrange = 1
+          let fcode = lowcode
+          let qmeas[searchq] = lowq
+          let fmeas[searchq] = lowf
+          if highf - 1e6 < 1e6 - lowf
+            let fcode = highcode
+            let qmeas[searchq] = highq
+            let fmeas[searchq] = highf
+          end
+        end
+      end
+      let qstate[searchq] = 1
+    else
+      if lowcode < 0
+        let fnow = 0
+      else
+        if highcode > 127
+          let fnow = 127
+        else
+          let nextcode = lowcode + (1e6 - lowf)*(highcode - lowcode)/(highf - lowf)
+          let nextcode = floor(nextcode + 0.5)
+          if nextcode <= lowcode
+            let nextcode = lowcode + 1
+          end
+          if nextcode >= highcode
+            let nextcode = highcode - 1
+          end
+          let fnow = nextcode
+        end
+      end
+    end
+    if phase = 1 & (good = 0 | steps >= 16)
+      echo "fsearch: search abandoned at fcode $&fnow"
+      let phase = 2
+      let searchok = 0
+      let fcode = 64
+    end
+  else
+    let qstate[qnow] = 2*good - 1
+    if good = 1
+      let qmeas[qnow] = qvalue
+      let fmeas[qnow] = fcentre
+      echo "qsweep: qcode $&qnow Q $&qvalue f0 $&fcentre"
+    end
+  end
+
+  * pick the next grid code not yet measured
+  if phase = 2
+    let pending = 0
+    while index < 8 & pending = 0
+      let code = grid[index]
+      if qstate[code] = 0
+        let pending = 1
+      else
+        let index = index + 1
+      end
+    end
+    if pending = 1
+      let fnow = fcode
+      let qnow = code
+    else
+      let phase = 3
+
+      * place Q = 2, 4 and 8 by interpolation on the grid
+      let tindex = 0
+      while tindex < 3
+        let target = targets[tindex]
+        let index = 0
+        while index < 7
+          let code = grid[index]
+          let nextcode = grid[index + 1]
+          if qstate[code] = 1 & qstate[nextcode] = 1
+            if tcodes[tindex] < 0 & qmeas[code] <= target & qmeas[nextcode] > target
+              let tslope[tindex] = (qmeas[nextcode] - qmeas[code])/(nextcode - code)
+              let tcodes[tindex] = code + (target - qmeas[code])/tslope[tindex]
+              let tcodes[tindex] = floor(tcodes[tindex] + 0.5)
+            end
+          end
+          let index = index + 1
+        end
+        if tcodes[tindex] < 0
+          echo "qsweep: Q = $&target is out of reach"
+        end
+        let tindex = tindex + 1
+      end
+      let tindex = 0
+    end
+  end
+
+  * pick the next target code not yet measured
+  * Q bends over the grid, so a code that misses its target by more than half
+  * a step gets its neighbour measured too, and the nearer of the two is kept.
+  if phase = 3
+    let pending = 0
+    while tindex < 3 & pending = 0
+      let code = tcodes[tindex]
+      let target = targets[tindex]
+      if code < 0
+        let tindex = tindex + 1
+      else
+        if qstate[code] = 0
+          let pending = 1
+        else
+          if tstage[tindex] = 0 & qstate[code] = 1
+            let tstage[tindex] = 1
+            let miss = qmeas[code] - target
+            if abs(miss) > tslope[tindex]/2
+              let nextcode = code + 1
+              if miss > 0
+                let nextcode = code - 1
+              end
+              if nextcode >= 0 & nextcode <= 63
+                let tnext[tindex] = nextcode
+                if qstate[nextcode] = 0
+                  let pending = 1
+                  let code = nextcode
+                end
+              end
+            end
+          else
+            let nextcode = tnext[tindex]
+            if nextcode >= 0
+              if qstate[nextcode] = 1
+                if abs(qmeas[nextcode] - target) < abs(qmeas[code] - target)
+                  let tcodes[tindex] = nextcode
+                end
+              end
+            end
+            let tindex = tindex + 1
+          end
+        end
+      end
+    end
+    if pending = 1
+      let fnow = fcode
+      let qnow = code
+    else
+      let phase = 4
+    end
+  end
 end
 
 * report
-let shift = 100*abs(fcfound[2] - fcfound[0])/fcfound[1]
-let code2 = qcodes[0]
-let code4 = qcodes[1]
-let code8 = qcodes[2]
 if failed > 0
-  echo "core_qsweep: $&failed measurements failed, figures withheld"
-else
+  echo "core_qsweep: $&failed AC runs gave no -3 dB band"
+end
+if searchok = 1 & inrange = 1
   echo "fcode_1mhz = $&fcode"
+end
+if qstate[0] = 1
+  let qlow = qmeas[0]
   echo "q_code0 = $&qlow"
+end
+if qstate[63] = 1
+  let qhigh = qmeas[63]
   echo "q_code63 = $&qhigh"
-  echo "qcode_q2 = $&code2"
-  echo "qcode_q4 = $&code4"
-  echo "qcode_q8 = $&code8"
+end
+let tindex = 0
+while tindex < 3
+  let code = tcodes[tindex]
+  let target = targets[tindex]
+  if code >= 0
+    if qstate[code] = 1
+      let qvalue = qmeas[code]
+      let fcentre = fmeas[code]
+      echo "qsweep: Q = $&target at qcode $&code measures Q $&qvalue f0 $&fcentre"
+      echo "qcode_q$&target = $&code"
+    end
+  end
+  let tindex = tindex + 1
+end
+
+* deviation from the line Q = 1.5 + 8.5 code/63 over every code measured
+let complete = 1
+let index = 0
+while index < 8
+  let code = grid[index]
+  if qstate[code] < 1
+    let complete = 0
+  end
+  let index = index + 1
+end
+if complete = 1
+  let codes = vector(64)
+  let line = 1.5 + 8.5*codes/63
+  let deviation = 100*abs(qmeas - line)/line*(qstate gt 0.5)
+  let worst = vecmax(deviation)
+  echo "q_line_dev_pct = $&worst"
+else
+  echo "qsweep: grid incomplete, q_line_dev_pct withheld"
+end
+
+* f0 shift between the Q = 2 and Q = 8 codes
+let found = 1
+let tindex = 0
+while tindex < 3
+  let code = tcodes[tindex]
+  if code < 0
+    let found = 0
+  else
+    if qstate[code] < 1
+      let found = 0
+    end
+  end
+  let tindex = tindex + 1
+end
+if found = 1
+  let code2 = tcodes[0]
+  let code4 = tcodes[1]
+  let code8 = tcodes[2]
+  let shift = 100*abs(fmeas[code8] - fmeas[code2])/fmeas[code4]
   echo "f0_shift_pct = $&shift"
+else
+  echo "qsweep: a Q target was not measured, f0_shift_pct withheld"
 end
 .endc
 .end

@@ -3,7 +3,8 @@ frequency and Q DAC code sweep
 * supplies
 vsup supply 0 {vdd}
 rsup supply vdd 1
-vsupd vddd 0 {vddd}
+vsupd supplyd 0 {vddd}
+rsupd supplyd vddd 1
 vss vss 0 0
 
 * reference currents
@@ -66,6 +67,8 @@ cw_igb igb vss 10f ; wire load estimate
 set num_threads=1
 let fcur = vector(128)
 let fspread = vector(128)
+let fleast = vector(128)
+let outputs = vector(4)
 let qgq = vector(64)
 let qgb = vector(64)
 let code = 0
@@ -95,9 +98,14 @@ while code < 128
   end
   op
   let const.fcur[code] = i(vmif0)
-  let mean = (i(vmif0) + i(vmif1) + i(vmif2) + i(vmifa))/4
-  let deviation = abs(i(vmif0) - mean) + abs(i(vmif1) - mean) + abs(i(vmif2) - mean) + abs(i(vmifa) - mean)
-  let const.fspread[code] = deviation/mean
+
+  * spread of the four outputs
+  let outputs[0] = i(vmif0)
+  let outputs[1] = i(vmif1)
+  let outputs[2] = i(vmif2)
+  let outputs[3] = i(vmifa)
+  let const.fleast[code] = vecmin(outputs)
+  let const.fspread[code] = (vecmax(outputs) - vecmin(outputs))/mean(outputs)
   destroy
   let code = code + 1
 end
@@ -141,17 +149,19 @@ alter vq2 dc = 0
 alter vq1 dc = 0
 alter vq0 dc = 0
 op
-let outputs = i(vmif0) + i(vmif1) + i(vmif2) + i(vmifa) + i(vmigq) + i(vmigb)
-let const.idd = -i(vsup) - outputs - 0.4u
+let drawn = i(vmif0) + i(vmif1) + i(vmif2) + i(vmifa) + i(vmigq) + i(vmigb)
+let const.idd = -i(vsup) - drawn - 0.4u
 destroy
 
 * frequency DAC figures
 let fstep = (fcur[127] - fcur[0])/127
 let fsteps = fcur[1,127] - fcur[0,126]
 let fdnlworst = vecmax(abs(fsteps/fstep - 1))
-let fx0 = fcur[0]/0.725u
-let fx127 = fcur[127]/0.725u
+* x is the output over the 0.3625 uA that gives the 2.9 uA nominal loop tail
+let fx0 = fcur[0]/0.3625u
+let fx127 = fcur[127]/0.3625u
 let spreadworst = vecmax(fspread)
+let leastworst = vecmin(fleast)
 
 * Q DAC figures
 let qratio = qgb/qgq
@@ -175,9 +185,14 @@ else
     let ratio63 = qratio[63]
     let igqua = qgq[0]*1e6
     let iddua = idd*1e6
-    echo "fdac outputs sum of deviations $&spreadpct %, igq $&igqua uA"
+    echo "igq at code 0 $&igqua uA"
     echo "fdac_lsb_na = $&lsbna"
     echo "fdac_dnl_lsb = $&fdnlworst"
+    if leastworst > 0
+      echo "fdac_match_pct = $&spreadpct"
+    else
+      echo "error: a frequency DAC output carries no current"
+    end
     echo "fdac_x0 = $&fx0"
     echo "fdac_x127 = $&fx127"
     echo "qdac_ratio0 = $&ratio0"

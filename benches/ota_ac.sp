@@ -46,11 +46,11 @@ let tails[2] = 1.0
 let tails[3] = 1.2
 let tails[4] = 1.5
 let tails[5] = 0.494
-let tails[6] = 0.494
-let tails[7] = 1.345
-let tails[8] = 2.196
-let tails[9] = 3.047
-let tails[10] = 3.845
+let tails[6] = 0.472
+let tails[7] = 1.251
+let tails[8] = 2.030
+let tails[9] = 2.810
+let tails[10] = 3.540
 let gms = vector(11)
 let gouts = vector(11)
 
@@ -59,7 +59,7 @@ while index < 11
   let current = tails[index]*0.3625u
   alterparam iref = $&current
   if kinds[index] = 1
-    alterparam rdegree = 84
+    alterparam rdegree = 42
     alterparam wdegree = 0.5
     alterparam wpairs = 10
   end

@@ -1,0 +1,290 @@
+biquad core output noise
+
+* codes
+* preset Q code, Q = 4 at tt in core_qsweep
+.param fcode=0 qcode=18
+
+* sparse solver, because KLU breaks .noise
+.option sparse
+
+* supplies
+vsup supply 0 {vdd}
+rsup supply vdd 1
+vsupd supplyd 0 {vddd}
+rsupd supplyd vddd 1
+vss vss 0 0
+
+* enable and code bits through kit buffers
+ven enlogic vss {vddd}
+xben en enlogic vddd vss sg13g2_buf_1
+vf6 lf6 vss {vddd*(floor(fcode/64) - 2*floor(fcode/128))}
+vf5 lf5 vss {vddd*(floor(fcode/32) - 2*floor(fcode/64))}
+vf4 lf4 vss {vddd*(floor(fcode/16) - 2*floor(fcode/32))}
+vf3 lf3 vss {vddd*(floor(fcode/8) - 2*floor(fcode/16))}
+vf2 lf2 vss {vddd*(floor(fcode/4) - 2*floor(fcode/8))}
+vf1 lf1 vss {vddd*(floor(fcode/2) - 2*floor(fcode/4))}
+vf0 lf0 vss {vddd*(fcode - 2*floor(fcode/2))}
+xbf6 f6 lf6 vddd vss sg13g2_buf_1
+xbf5 f5 lf5 vddd vss sg13g2_buf_1
+xbf4 f4 lf4 vddd vss sg13g2_buf_1
+xbf3 f3 lf3 vddd vss sg13g2_buf_1
+xbf2 f2 lf2 vddd vss sg13g2_buf_1
+xbf1 f1 lf1 vddd vss sg13g2_buf_1
+xbf0 f0 lf0 vddd vss sg13g2_buf_1
+vq5 lq5 vss {vddd*(floor(qcode/32) - 2*floor(qcode/64))}
+vq4 lq4 vss {vddd*(floor(qcode/16) - 2*floor(qcode/32))}
+vq3 lq3 vss {vddd*(floor(qcode/8) - 2*floor(qcode/16))}
+vq2 lq2 vss {vddd*(floor(qcode/4) - 2*floor(qcode/8))}
+vq1 lq1 vss {vddd*(floor(qcode/2) - 2*floor(qcode/4))}
+vq0 lq0 vss {vddd*(qcode - 2*floor(qcode/2))}
+xbq5 q5 lq5 vddd vss sg13g2_buf_1
+xbq4 q4 lq4 vddd vss sg13g2_buf_1
+xbq3 q3 lq3 vddd vss sg13g2_buf_1
+xbq2 q2 lq2 vddd vss sg13g2_buf_1
+xbq1 q1 lq1 vddd vss sg13g2_buf_1
+xbq0 q0 lq0 vddd vss sg13g2_buf_1
+
+* bias and converters
+xbias en vdd vss vcm ifdac iqdac imix bias
+xfdac f6 f5 f4 f3 f2 f1 f0 ifdac if0 if1 if2 ifa vdd vss fdac
+xqdac q5 q4 q3 q2 q1 q0 iqdac igq igb vdd vss qdac
+xdmix imix imix vss vss sg13_lv_nmos w=2u l=2u
+
+* input from 1 kOhm sources at mid supply
+vip sip vss dc {vdd/2} ac 0.5
+vin sin vss dc {vdd/2} ac -0.5
+rip sip inp 1k
+rin sin inn 1k
+
+xcore inp inn bpp bpn lpp lpn if0 if1 if2 ifa igq igb vcm vdd vss biquad_core
+
+* next-stage loads
+cbpp bpp vss 100f
+cbpn bpn vss 100f
+clpp lpp vss 100f
+clpn lpn vss 100f
+
+.control
+set num_threads=1
+set otas = ( xg0 xg1 xg2 xgq xga xgb )
+set resistors = ( xrdp xrdn xrsp xrsn )
+
+* declare every result in the constants plot
+* Vectors made while an analysis plot is current vanish with destroy all.
+let failed = 0
+let fzero = vector(128)*0 - 1
+let gains = vector(128)*0
+let below = -1
+let above = 128
+let trial = 0
+let probes = 0
+let value = 0
+let index = 0
+let estimate = 0
+let f0 = 0
+let gain = 0
+let code = 0
+let fkhz = 0
+let count = 0
+let lnr = 0
+let ends = 0
+let total = 0
+let onoise = 0
+let trapezoid = 0
+let at1mhz = 0
+let density = 0
+let named = 0
+let dens = 0
+let rppd = 0
+let share = 0
+let devices = 0
+let bpcommon = 0
+let lpcommon = 0
+let supply = 0
+
+* search fcode on f0, taken where V_LP lags V_IN by 90 degrees
+* The first probes are the end codes, then each probe interpolates f0 squared,
+* which is nearly linear in the tail current, between the nearest codes on
+* either side of 1 MHz until two adjacent codes bracket it.
+while probes < 12
+  alterparam fcode = $&trial
+  reset
+  save bpp bpn lpp lpn
+  ac dec 50 0.2meg 5meg
+  let hlp = v(lpp) - v(lpn)
+  let lowreal = real(hlp[0])
+  if lowreal < 0
+    let hlp = -hlp
+  end
+  let phlp = cph(hlp)
+  let hbp = mag(v(bpp)-v(bpn))
+  let fcross = -1
+  let gcross = -1
+  meas ac fcross when phlp=-1.5707963 fall=1
+  meas ac gcross find hbp when phlp=-1.5707963 fall=1
+  let fzero[trial] = fcross
+  let gains[trial] = gcross
+  let value = fcross
+  destroy all
+  let probes = probes + 1
+  echo "fsearch: fcode $&trial f0 $&value Hz"
+  if value <= 0
+    echo "fsearch: no f0 between 0.2 and 5 MHz at fcode $&trial"
+    let failed = failed + 1
+    break
+  end
+
+* bracket 1 MHz with the measured codes
+  let below = -1
+  let above = 128
+  let index = 0
+  while index < 128
+    if fzero[index] > 0
+      if fzero[index] < 1e6
+        let below = index
+      else
+        if above > 127
+          let above = index
+        end
+      end
+    end
+    let index = index + 1
+  end
+
+* pick the next code, or stop at an end code or an adjacent pair
+  if probes < 2
+    let trial = 127
+  else
+    if below < 0
+      if fzero[0] > 0
+        break
+      end
+    end
+    if above > 127
+      if fzero[127] > 0
+        break
+      end
+    end
+    if above - below <= 1
+      break
+    end
+    let estimate = below + (1e12 - fzero[below]^2)*(above - below)/(fzero[above]^2 - fzero[below]^2)
+    let trial = floor(estimate + 0.5)
+    if trial <= below
+      let trial = below + 1
+    end
+    if trial >= above
+      let trial = above - 1
+    end
+  end
+end
+
+* keep the bracketing code nearer 1 MHz
+let code = below
+if below < 0
+  let code = above
+else
+  if above < 128
+    if abs(fzero[above] - 1e6) < abs(fzero[below] - 1e6)
+      let code = above
+    end
+  end
+end
+if code < 0 | code > 127
+  let failed = failed + 1
+  let code = 0
+end
+if above - below > 1 and below >= 0 and above <= 127
+  echo "fsearch: no adjacent codes around 1 MHz after $&probes probes"
+  let failed = failed + 1
+end
+let f0 = fzero[code]
+let gain = gains[code]
+echo "fsearch: fcode $&code f0 $&f0 Hz BP gain $&gain after $&probes probes"
+if abs(f0/1e6 - 1) > 0.04
+  echo "core_noise: no fcode brings f0 within 4% of 1 MHz, the nearest gives $&f0 Hz"
+  let failed = failed + 1
+end
+
+* check the bias point at the found code
+alterparam fcode = $&code
+reset
+op
+let bpcommon = (v(bpp) + v(bpn))/2
+let lpcommon = (v(lpp) + v(lpn))/2
+let supply = v(vdd)
+echo "noise: BP common mode $&bpcommon V, LP $&lpcommon V at supply $&supply V"
+if abs(bpcommon - supply/2) > 0.1 | abs(lpcommon - supply/2) > 0.1
+  echo "core_noise: the outputs sit off mid-supply"
+  let failed = failed + 1
+end
+
+* run the noise analysis
+* The summary count of 1 keeps each device's own density at every point.
+noise v(bpp,bpn) vip dec 50 10k 10meg 1
+setplot noise2
+let onoise = onoise_total
+setplot noise1
+
+* integrate the spectrum again on the log grid as a cross-check
+let count = length(frequency)
+let lnr = ln(real(frequency[1])/real(frequency[0]))
+let ends = unitvec(count)
+let ends[0] = 0.5
+let ends[count - 1] = 0.5
+let total = mean(onoise_spectrum^2*real(frequency)*ends)*count*lnr
+let trapezoid = sqrt(total)
+echo "noise: $&onoise Vrms from noise2, $&trapezoid Vrms from the spectrum"
+if abs(trapezoid/onoise - 1) > 0.02
+  echo "core_noise: integrated noise disagrees with its spectrum"
+  let failed = failed + 1
+end
+
+* read the density at grid point 100, which is 1 MHz at 50 points a decade
+let index = 100
+let at1mhz = real(frequency[index])
+let density = onoise_spectrum[index]
+if abs(at1mhz/1e6 - 1) > 1e-6
+  echo "core_noise: grid point $&index is at $&at1mhz Hz, not 1 MHz"
+  let failed = failed + 1
+end
+
+* sum the rppd devices of every transconductor
+let named = -1
+let named = onoise_n.xcore.xg0.xrdp.nr1[index]
+let rppd = 0
+let devices = 0
+foreach ota $otas
+  foreach resistor $resistors
+    let dens = -1
+    let dens = onoise_n.xcore.{$ota}.{$resistor}.nr1
+    if mean(dens) < 0
+      echo "core_noise: no noise vector for xcore.{$ota}.{$resistor}"
+      let failed = failed + 1
+    else
+      let rppd = rppd + mean(dens^2*real(frequency)*ends)*count*lnr
+      let devices = devices + 1
+    end
+  end
+end
+let share = 100*rppd/total
+echo "noise: xcore.xg0.xrdp gives $&named V/sqrt(Hz) at 1 MHz"
+echo "noise: $&devices rppd devices give $&share % of the output noise power"
+if named <= 0 | rppd <= 0
+  echo "core_noise: rppd resistors make no noise, so .noise misses them"
+  let failed = failed + 1
+end
+
+* report
+let vn = 1e6*onoise
+let vn1 = 1e9*density
+if failed > 0
+  echo "core_noise: $&failed checks failed, figures withheld"
+else
+  echo "fcode_1mhz = $&code"
+  echo "vn_uvrms = $&vn"
+  echo "vn_1mhz_nv = $&vn1"
+  echo "rppd_share_pct = $&share"
+end
+.endc
+.end

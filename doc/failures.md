@@ -1,3 +1,41 @@
 # Design failures
 
-No block has failed in simulation yet: the first cut is still being written.
+Each entry names the bench and corner that showed the failure, its cause and the fix.
+
+## Telescopic OTA: low output resistance and high current
+The first OTA was a telescopic NMOS pair with NMOS cascodes under the outputs. `ota_ac` at tt gave 171 nS per
+output side (5.8 MOhm, node loss 2.3% of g) and 8.3 uA per OTA at a 2.9 uA tail, and `core_qsweep` gave Q = 8.5
+at Q code 63. With the outputs at VDD/2 the input pair had only about 0.1 V across it, so its DIBL set the output
+resistance, and the bias branches drew almost twice the tail.
+Fix: a folded cascode. The pair folds into PMOS cascodes, and the output sinks are cascoded NMOS devices steered
+by the common-mode loop. At tt the output resistance is now 26 MOhm at 1.5 times the nominal tail (node loss
+0.54%) and an OTA draws about twice its tail.
+
+## Common-mode loop out of range at the gB tail
+At the tail that gB carries at Q code 63 (3.8 times nominal), the first folded-cascode cut left its outputs near
+0.95 V in an operating-point run at tt. The long PMOS diode that biases the cascodes went into strong inversion
+and pushed the cascodes into triode, and the degeneration resistors of the common-mode amplifier starved its tail
+of headroom.
+Fix: a shorter cascode-bias diode, half the degeneration, and the whole output sink under the loop's control, so
+that its range grows with the tail. The output common mode now stays within 15 mV of VCM from 0.5 to 3.8 times
+the nominal tail at tt.
+
+## Q span short at code 63
+gB's transconductance grew only 5.9 times over a 7.8 times current span, because a short rppd degeneration strip
+is dominated by its contact resistance (about 2 kOhm). Its tail mirror also loses ratio at high current.
+Fix: a wide, short degeneration strip for gB, a wider gB pair, and Q DAC fixed parts that put Q at 1.41 at code 0
+and 10.9 at code 63 at tt (`core_qsweep`).
+
+## Common-mode loop at X rings
+`ota_loop` at tt gave a common-mode margin of 7 degrees at X at Q code 0 (unity gain at 4.1 MHz), against 80
+degrees at BP. X carries only a few tens of fF, so its loop crosses unity in the MHz range, and the gate node of
+the steering mirror (about 0.3 pF of sink gates driven by 50 nA in gq) made a pole below 1 MHz.
+Fix: a small steering mirror and faster followers and common-mode pair. The rerun is recorded in the README.
+
+## Frequency DAC fails at fast_hot
+`dac` at fast_hot gave twice the typical output current for the same input and a DNL of 1.25 LSB. Each NMOS unit
+carries 2.5 nA, and at ff and 85 C the sg13_lv NMOS needs only about 30 mV of V_GS for that, so the stacked
+diodes that bias the unit cascodes leave the units in triode. `core_qsweep` at fast_hot finds f0 above 1 MHz even
+at frequency code 0.
+Fix: not done yet. The units need a much higher current density, or PMOS units, whose V_SG stays near 0.2 V there.
+The Q DAC has the same structure and shows a DNL of 0.54 LSB at fast_hot.
