@@ -32,10 +32,12 @@ xmcp outp vcasp foldp vdd sg13_lv_pmos w=4u l=1u
 xmcn outn vcasp foldn vdd sg13_lv_pmos w=4u l=1u
 
 * NMOS output sinks under cascodes, steered by the common-mode loop
+* The steering mirror is small, because its gate node must stay a fast pole
+* against the few tens of fF at X.
 xmkp outp vcasn np vss sg13_lv_nmos w=4u l=1u
 xmkn outn vcasn nn vss sg13_lv_nmos w=4u l=1u
-xmcsp np vcmfb vss vss sg13_lv_nmos w=6u l=2u
-xmcsn nn vcmfb vss vss sg13_lv_nmos w=6u l=2u
+xmcsp np vcmfb vss vss sg13_lv_nmos w=1u l=1u
+xmcsn nn vcmfb vss vss sg13_lv_nmos w=1u l=1u
 
 * cascode gates from long diodes, which sit in moderate inversion above the cascodes
 xmpv vcasn vbp vdd vdd sg13_lv_pmos w=1u l=4u
@@ -43,13 +45,13 @@ xmnv vcasn vcasn vss vss sg13_lv_nmos w=0.3u l=10u
 xmnw vcasp iref vss vss sg13_lv_nmos w=1u l=2u
 xmpw vcasp vcasp vdd vdd sg13_lv_pmos w=0.5u l=10u
 
-* source followers for common-mode sense, a quarter unit each
+* source followers for common-mode sense, half a unit each
 xmfp vdd outp fp vss sg13_lv_nmos w=2u l=1u
 xmfn vdd outn fn vss sg13_lv_nmos w=2u l=1u
 xmfr vdd vcm fr vss sg13_lv_nmos w=2u l=1u
-xmsfp fp iref vss vss sg13_lv_nmos w=0.5u l=2u
-xmsfn fn iref vss vss sg13_lv_nmos w=0.5u l=2u
-xmsfr fr iref vss vss sg13_lv_nmos w=0.5u l=2u
+xmsfp fp iref vss vss sg13_lv_nmos w=1u l=2u
+xmsfn fn iref vss vss sg13_lv_nmos w=1u l=2u
+xmsfr fr iref vss vss sg13_lv_nmos w=1u l=2u
 
 * sense resistors, 100 kOhm each, kept off the integrating nodes
 xrsp fp cms vss rppd w=0.5u l=192u
@@ -59,8 +61,8 @@ xrsn fn cms vss rppd w=0.5u l=192u
 xmct ct vbp vdd vdd sg13_lv_pmos w=2u l=4u
 xrca ct ca vss rppd w=0.5u l=250u
 xrcb ct cb vss rppd w=0.5u l=250u
-xmca vss cms ca vdd sg13_lv_pmos w=4u l=1u
-xmcb vcmfb fr cb vdd sg13_lv_pmos w=4u l=1u
-xmcd vcmfb vcmfb vss vss sg13_lv_nmos w=2u l=2u
+xmca vss cms ca vdd sg13_lv_pmos w=1u l=0.5u
+xmcb vcmfb fr cb vdd sg13_lv_pmos w=1u l=0.5u
+xmcd vcmfb vcmfb vss vss sg13_lv_nmos w=0.5u l=5u
 
 .ends ota
