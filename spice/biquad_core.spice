@@ -1,48 +1,6 @@
 * Bandpass biquad core
 
 .subckt biquad_core inp inn bpp bpn lpp lpn if0 if1 if2 ifa igq igb vcm vdd vss
-
-* input transconductor
-xg0 inp inn bpp bpn if0 vcm vdd vss ota rdeg=42 wpair=20
-
-* loop from LP back to BP, inverted by crossed outputs
-xg1 lpp lpn bpn bpp if1 vcm vdd vss ota rdeg=42 wpair=20
-
-* BP to LP
-xg2 bpp bpn lpp lpn if2 vcm vdd vss ota rdeg=42 wpair=20
-
-* damping path through X
-* gq runs at half the loop tail, and its degeneration puts Q near 1.4 at Q code 0.
-xgq bpp bpn xp xn igq vcm vdd vss ota rdeg=42 wpair=10
-xga xp xn bpn bpp ifa vcm vdd vss ota rdeg=42 wpair=20
-
-* gB as a resistor at X, output tied back to its input
-xgb xp xn xn xp igb vcm vdd vss ota rdeg=0.1 wdeg=10 wpair=40
-
-* integrating capacitors, four 1 pF units per side
-xcbp1 bpp vss cap_cmim w=25.82u l=25.82u
-xcbp2 bpp vss cap_cmim w=25.82u l=25.82u
-xcbp3 bpp vss cap_cmim w=25.82u l=25.82u
-xcbp4 bpp vss cap_cmim w=25.82u l=25.82u
-xcbn1 bpn vss cap_cmim w=25.82u l=25.82u
-xcbn2 bpn vss cap_cmim w=25.82u l=25.82u
-xcbn3 bpn vss cap_cmim w=25.82u l=25.82u
-xcbn4 bpn vss cap_cmim w=25.82u l=25.82u
-xclp1 lpp vss cap_cmim w=25.82u l=25.82u
-xclp2 lpp vss cap_cmim w=25.82u l=25.82u
-xclp3 lpp vss cap_cmim w=25.82u l=25.82u
-xclp4 lpp vss cap_cmim w=25.82u l=25.82u
-xcln1 lpn vss cap_cmim w=25.82u l=25.82u
-xcln2 lpn vss cap_cmim w=25.82u l=25.82u
-xcln3 lpn vss cap_cmim w=25.82u l=25.82u
-xcln4 lpn vss cap_cmim w=25.82u l=25.82u
-
-* wire load estimate
-cw_bpp bpp vss 10f
-cw_bpn bpn vss 10f
-cw_lpp lpp vss 10f
-cw_lpn lpn vss 10f
-cw_xp xp vss 2f
-cw_xn xn vss 2f
-
+xnet inp inn bpp bpn bpp bpn lpp lpn lpp lpn xp xn xp xn xp xn
++ if0 if1 if2 ifa igq igb vcm vdd vss biquad_net
 .ends biquad_core

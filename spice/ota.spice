@@ -1,68 +1,7 @@
 * Degenerated subthreshold transconductor
 
+* common-mode sense tied to the outputs
+
 .subckt ota inp inn outp outn iref vcm vdd vss rdeg=42 wdeg=0.5 wpair=20
-
-* reference diode, one unit of iref
-xmref iref iref vss vss sg13_lv_nmos w=2u l=2u
-
-* split tails, four units a side
-xmtp sp iref vss vss sg13_lv_nmos w=8u l=2u ng=4
-xmtn sn iref vss vss sg13_lv_nmos w=8u l=2u ng=4
-
-* input pair, wide to stay in weak inversion
-xm1 foldn inp sp vss sg13_lv_nmos w={wpair*1u} l=1u ng=4
-xm2 foldp inn sn vss sg13_lv_nmos w={wpair*1u} l=1u ng=4
-
-* degeneration, two halves of rdeg squares for a symmetric layout
-* A wide strip keeps the contact resistance out of a near-zero degeneration.
-xrdp sp cs vss rppd w={wdeg*1u} l={rdeg*wdeg*1u}
-xrdn cs sn vss rppd w={wdeg*1u} l={rdeg*wdeg*1u}
-
-* PMOS bias, one unit through a cascoded sink
-xmnb nb iref vss vss sg13_lv_nmos w=2u l=2u
-xmnbc vbp vcasn nb vss sg13_lv_nmos w=2u l=1u
-xmpb vbp vbp vdd vdd sg13_lv_pmos w=2u l=4u
-
-* fold sources, seven units a side, since they sit at a lower drain voltage than their diode
-xmsp foldp vbp vdd vdd sg13_lv_pmos w=15u l=4u ng=3
-xmsn foldn vbp vdd vdd sg13_lv_pmos w=15u l=4u ng=3
-
-* PMOS cascodes, crossed so that inp raises outp
-xmcp outp vcasp foldp vdd sg13_lv_pmos w=4u l=1u
-xmcn outn vcasp foldn vdd sg13_lv_pmos w=4u l=1u
-
-* NMOS output sinks under cascodes, steered by the common-mode loop
-* The steering mirror is small, because its gate node must stay a fast pole
-* against the few tens of fF at X.
-xmkp outp vcasn np vss sg13_lv_nmos w=4u l=1u
-xmkn outn vcasn nn vss sg13_lv_nmos w=4u l=1u
-xmcsp np vcmfb vss vss sg13_lv_nmos w=1u l=1u
-xmcsn nn vcmfb vss vss sg13_lv_nmos w=1u l=1u
-
-* cascode gates from long diodes, which sit in moderate inversion above the cascodes
-xmpv vcasn vbp vdd vdd sg13_lv_pmos w=1u l=4u
-xmnv vcasn vcasn vss vss sg13_lv_nmos w=0.3u l=10u
-xmnw vcasp iref vss vss sg13_lv_nmos w=1u l=2u
-xmpw vcasp vcasp vdd vdd sg13_lv_pmos w=0.5u l=10u
-
-* source followers for common-mode sense, half a unit each
-xmfp vdd outp fp vss sg13_lv_nmos w=2u l=1u
-xmfn vdd outn fn vss sg13_lv_nmos w=2u l=1u
-xmfr vdd vcm fr vss sg13_lv_nmos w=2u l=1u
-xmsfp fp iref vss vss sg13_lv_nmos w=1u l=2u
-xmsfn fn iref vss vss sg13_lv_nmos w=1u l=2u
-xmsfr fr iref vss vss sg13_lv_nmos w=1u l=2u
-
-* sense resistors, 100 kOhm each, kept off the integrating nodes
-xrsp fp cms vss rppd w=0.5u l=192u
-xrsn fn cms vss rppd w=0.5u l=192u
-
-* common-mode amplifier, degenerated PMOS pair so that its gain barely grows with the tail
-xmct ct vbp vdd vdd sg13_lv_pmos w=2u l=4u
-xrca ct ca vss rppd w=0.5u l=250u
-xrcb ct cb vss rppd w=0.5u l=250u
-xmca vss cms ca vdd sg13_lv_pmos w=1u l=0.5u
-xmcb vcmfb fr cb vdd sg13_lv_pmos w=1u l=0.5u
-xmcd vcmfb vcmfb vss vss sg13_lv_nmos w=0.5u l=5u
-
+xcell inp inn outp outn outp outn iref vcm vdd vss ota_cell rdeg={rdeg} wdeg={wdeg} wpair={wpair}
 .ends ota

@@ -1,0 +1,298 @@
+biquad core loop margins by Tian injection
+
+.param fbit6=0 fbit5=0 fbit4=0 fbit3=0 fbit2=0 fbit1=0 fbit0=0
+.param qbit5=0 qbit4=0 qbit3=0 qbit2=0 qbit1=0 qbit0=0
+
+* KLU with dynamic gmin stepping alone finds the operating point in about a
+* third of the time of the default solver, and every AC run repeats it.
+.option klu gminsteps=1
+
+* supplies
+vsup supply 0 {vdd}
+rsup supply vdd 1
+vsupd supplyd 0 {vddd}
+rsupd supplyd vddd 1
+vss vss 0 0
+
+* enable and code bits through kit buffers
+ven enlogic vss {vddd}
+xben en enlogic vddd vss sg13g2_buf_1
+vf6 lf6 vss {vddd*fbit6}
+vf5 lf5 vss {vddd*fbit5}
+vf4 lf4 vss {vddd*fbit4}
+vf3 lf3 vss {vddd*fbit3}
+vf2 lf2 vss {vddd*fbit2}
+vf1 lf1 vss {vddd*fbit1}
+vf0 lf0 vss {vddd*fbit0}
+xbf6 f6 lf6 vddd vss sg13g2_buf_1
+xbf5 f5 lf5 vddd vss sg13g2_buf_1
+xbf4 f4 lf4 vddd vss sg13g2_buf_1
+xbf3 f3 lf3 vddd vss sg13g2_buf_1
+xbf2 f2 lf2 vddd vss sg13g2_buf_1
+xbf1 f1 lf1 vddd vss sg13g2_buf_1
+xbf0 f0 lf0 vddd vss sg13g2_buf_1
+vq5 lq5 vss {vddd*qbit5}
+vq4 lq4 vss {vddd*qbit4}
+vq3 lq3 vss {vddd*qbit3}
+vq2 lq2 vss {vddd*qbit2}
+vq1 lq1 vss {vddd*qbit1}
+vq0 lq0 vss {vddd*qbit0}
+xbq5 q5 lq5 vddd vss sg13g2_buf_1
+xbq4 q4 lq4 vddd vss sg13g2_buf_1
+xbq3 q3 lq3 vddd vss sg13g2_buf_1
+xbq2 q2 lq2 vddd vss sg13g2_buf_1
+xbq1 q1 lq1 vddd vss sg13g2_buf_1
+xbq0 q0 lq0 vddd vss sg13g2_buf_1
+
+* bias and converters
+xbias en vdd vss vcm ifdac iqdac imix bias
+xfdac f6 f5 f4 f3 f2 f1 f0 ifdac if0 if1 if2 ifa vdd vss fdac
+xqdac q5 q4 q3 q2 q1 q0 iqdac igq igb vdd vss qdac
+xdmix imix imix vss vss sg13_lv_nmos w=2u l=2u
+
+* input from 1 kOhm sources at mid supply
+vip sip vss dc {vdd/2}
+vin sin vss dc {vdd/2}
+rip sip inp 1k
+rin sin inn 1k
+
+* biquad core with its nodes split for the probes
+xcore inp inn bppd bpnd bpp bpn lppd lpnd lpp lpn xpd xnd xp xn gbp gbn
++ if0 if1 if2 ifa igq igb vcm vdd vss biquad_net
+
+* next-stage loads
+cbpp bpp vss 100f
+cbpn bpn vss 100f
+clpp lpp vss 100f
+clpn lpn vss 100f
+
+* common-mode probes, drive side to load side
+vprobe_bpp bppd bpp dc 0 ac 0
+vprobe_bpn bpnd bpn dc 0 ac 0
+iprobe_bpp vss bppd dc 0 ac 0
+iprobe_bpn vss bpnd dc 0 ac 0
+vprobe_lpp lppd lpp dc 0 ac 0
+vprobe_lpn lpnd lpn dc 0 ac 0
+iprobe_lpp vss lppd dc 0 ac 0
+iprobe_lpn vss lpnd dc 0 ac 0
+vprobe_xp xpd xp dc 0 ac 0
+vprobe_xn xnd xn dc 0 ac 0
+iprobe_xp vss xpd dc 0 ac 0
+iprobe_xn vss xnd dc 0 ac 0
+
+* differential probes at the gB inputs, negative side in antiphase
+vprobe_gbp xp gbp dc 0 ac 0
+vprobe_gbn xn gbn dc 0 ac 0 180
+iprobe_gbp vss xp dc 0 ac 0
+iprobe_gbn vss xn dc 0 ac 0 180
+
+.control
+set num_threads=1
+save bppd bpnd lppd lpnd xpd xnd xp xn
+save vprobe_bpp#branch vprobe_bpn#branch vprobe_lpp#branch vprobe_lpn#branch
+save vprobe_xp#branch vprobe_xn#branch vprobe_gbp#branch vprobe_gbn#branch
+
+let failed = 0
+let cmfbworst = 1e3
+let cmfbugf = 0
+let followerworst = 1e3
+let followerugf = 0
+let pm = 0
+let ugf = 0
+let crossings = 0
+let start = 0
+let fcode = 0
+let qcode = 0
+let bit = 0
+let lowgain = 0
+let highgain = 0
+
+let combos = 6
+
+* list the code pairs
+let fcodes = vector(6)*0
+let qcodes = vector(6)*0
+let fcodes[1] = 127
+let fcodes[4] = 127
+let fcodes[5] = 127
+let qcodes[0] = 18
+let qcodes[1] = 18
+let qcodes[3] = 63
+let qcodes[5] = 63
+let combo = 0
+while combo < combos
+  let fcode = fcodes[combo]
+  let qcode = qcodes[combo]
+
+  * set both codes
+  let bit = floor(fcode/1) - 2*floor(fcode/2)
+  alterparam fbit0 = $&bit
+  let bit = floor(fcode/2) - 2*floor(fcode/4)
+  alterparam fbit1 = $&bit
+  let bit = floor(fcode/4) - 2*floor(fcode/8)
+  alterparam fbit2 = $&bit
+  let bit = floor(fcode/8) - 2*floor(fcode/16)
+  alterparam fbit3 = $&bit
+  let bit = floor(fcode/16) - 2*floor(fcode/32)
+  alterparam fbit4 = $&bit
+  let bit = floor(fcode/32) - 2*floor(fcode/64)
+  alterparam fbit5 = $&bit
+  let bit = floor(fcode/64) - 2*floor(fcode/128)
+  alterparam fbit6 = $&bit
+  let bit = floor(qcode/1) - 2*floor(qcode/2)
+  alterparam qbit0 = $&bit
+  let bit = floor(qcode/2) - 2*floor(qcode/4)
+  alterparam qbit1 = $&bit
+  let bit = floor(qcode/4) - 2*floor(qcode/8)
+  alterparam qbit2 = $&bit
+  let bit = floor(qcode/8) - 2*floor(qcode/16)
+  alterparam qbit3 = $&bit
+  let bit = floor(qcode/16) - 2*floor(qcode/32)
+  alterparam qbit4 = $&bit
+  let bit = floor(qcode/32) - 2*floor(qcode/64)
+  alterparam qbit5 = $&bit
+  reset
+
+  * pick the loops
+  * Only X sees the gB tail, so the other common-mode loops run at the preset
+  * Q code alone. The follower loop is differential and the core is symmetric,
+  * so it rides on the runs of the first common-mode loop without coupling.
+  set suffix = _q{$&qcode}
+  set loops = ( x )
+  if qcode eq 18
+    set loops = ( bp lp x )
+    set suffix = ""
+  end
+  set parts = ( cm dm )
+
+  foreach loop $loops
+    * inject voltage
+    foreach part $parts
+      strcmp differential $part dm
+      if $differential eq 0
+        alter vprobe_gbp acmag = 1
+        alter vprobe_gbn acmag = 1
+      else
+        alter vprobe_{$loop}p acmag = 1
+        alter vprobe_{$loop}n acmag = 1
+      end
+    end
+    ac dec 40 10 10g
+    set first = $curplot
+    let vucm = (v({$loop}pd) + v({$loop}nd))/2
+    let iucm = (i(vprobe_{$loop}p) + i(vprobe_{$loop}n))/2
+    let vudm = (v(xp) - v(xn))/2
+    let iudm = (i(vprobe_gbp) - i(vprobe_gbn))/2
+    foreach part $parts
+      strcmp differential $part dm
+      if $differential eq 0
+        alter vprobe_gbp acmag = 0
+        alter vprobe_gbn acmag = 0
+        alter iprobe_gbp acmag = 1
+        alter iprobe_gbn acmag = 1
+      else
+        alter vprobe_{$loop}p acmag = 0
+        alter vprobe_{$loop}n acmag = 0
+        alter iprobe_{$loop}p acmag = 1
+        alter iprobe_{$loop}n acmag = 1
+      end
+    end
+
+    * inject current
+    ac dec 40 10 10g
+    let vicm = (v({$loop}pd) + v({$loop}nd))/2
+    let iicm = (i(vprobe_{$loop}p) + i(vprobe_{$loop}n))/2
+    let vidm = (v(xp) - v(xn))/2
+    let iidm = (i(vprobe_gbp) - i(vprobe_gbn))/2
+    foreach part $parts
+      strcmp differential $part dm
+      if $differential eq 0
+        alter iprobe_gbp acmag = 0
+        alter iprobe_gbn acmag = 0
+      else
+        alter iprobe_{$loop}p acmag = 0
+        alter iprobe_{$loop}n acmag = 0
+      end
+    end
+
+    foreach part $parts
+      strcmp differential $part dm
+      if $differential eq 0
+        set name = follower_f{$&fcode}_q{$&qcode}
+      else
+        set name = {$loop}_f{$&fcode}{$suffix}
+      end
+
+      * combine the two runs
+      let vu = {$first}.vu{$part}
+      let iu = {$first}.iu{$part}
+      let vi = vi{$part}
+      let ii = ii{$part}
+      let t = -1/(1 - 1/(2*(iu*vi - vu*ii) + vu + ii))
+      let tmag = mag(t)
+      let tphase = cph(t)*180/pi
+      let logmag = ln(tmag)
+      let logfreq = ln(real(frequency))
+      let points = length(t)
+      let lowgain = tmag[0]
+      let highgain = tmag[points-1]
+      let start = tphase[0]
+
+      * take the worst margin over every unity crossing
+      * The margin is the angle from -1 at each crossing, so the notch that the
+      * filter resonance puts into the follower loop cannot shift it by a turn.
+      let below = logmag[0,points-2]
+      let above = logmag[1,points-1]
+      let crossing = (below ge 0)*(above lt 0) + (below lt 0)*(above ge 0)
+      let crossings = mean(crossing)*(points - 1)
+      let frac = below/((below - above)*crossing + 1 - crossing)
+      let phase = tphase[0,points-2] + frac*(tphase[1,points-1] - tphase[0,points-2])
+      let phase = phase - 360*floor((phase + 180)/360)
+      let margin = (180 - abs(phase))*crossing + 1e3*(1 - crossing)
+      let pm = vecmin(margin)
+      let worst = crossing*(margin eq pm)
+      let logugf = logfreq[0,points-2] + frac*(logfreq[1,points-1] - logfreq[0,points-2])
+      let ugf = exp(mean(worst*logugf)/mean(worst))/1e6
+
+      * The loop must start as negative feedback and end below unity.
+      if lowgain <= 1 | abs(start) >= 45 | highgain >= 1
+        let crossings = 0
+      end
+
+      * report this loop
+      if crossings <= 0
+        echo "ota_loop: no margin for $name, gain $&lowgain at 10 Hz and $&highgain at 10 GHz, phase $&start at 10 Hz"
+        let failed = failed + 1
+      else
+        echo "pm_$name = $&pm"
+        echo "ugf_{$name}_mhz = $&ugf"
+        if $differential eq 0
+          if pm < followerworst
+            let followerworst = pm
+            let followerugf = ugf
+          end
+        else
+          if pm < cmfbworst
+            let cmfbworst = pm
+            let cmfbugf = ugf
+          end
+        end
+      end
+    end
+    destroy all
+    set parts = ( cm )
+  end
+  let combo = combo + 1
+end
+
+* print the worst cases
+if failed > 0
+  echo "ota_loop: $&failed checks failed, worst-case figures withheld"
+else
+  echo "cmfb_pm_deg = $&cmfbworst"
+  echo "cmfb_ugf_mhz = $&cmfbugf"
+  echo "follower_pm_deg = $&followerworst"
+  echo "follower_ugf_mhz = $&followerugf"
+end
+.endc
+.end

@@ -1,0 +1,110 @@
+Design review
+=============
+
+The plan was reviewed by reading, before any circuit existed, and read again after the calibration was revised.
+Each row gives the failing case, its severity, the fix carried into the design, and the test or run that covers
+it. Where that test or run is not built yet, the row says so, and the gap stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - At 4 MOhm per OTA side, BP and LP lose 4% of g, Q tops out near 7 and no code gives Q = 8.
+     - serious
+     - Folded-cascode OTA with about 26 MOhm per side, Q DAC fixed parts that put Q at 1.4 at code 0 and 10.9
+       at code 63, preset taken from the measured sweep (code 18).
+     - ``core_qsweep`` prints ``q_code0``, ``q_code63`` and ``qcode_q4``. Project rows ``q_range_low`` and
+       ``q_range_high`` hold them at every corner, and ``q_linearity`` holds the deviation from the line 1.5 to 10.
+   * - R2
+     - Multi-MOhm sense resistors on the outputs act as RC lines at 1 MHz and load the integrating nodes.
+     - serious
+     - Sense resistors of 100 kOhm on source followers, off the integrating nodes.
+     - ``ota_ac`` prints the output conductance per side at 1 MHz and ``node_loss_pct``. Project row ``node_loss``
+       (at most 1%) at every corner. The planted fault ``cm_sense_wrong_side`` is aimed at it.
+   * - R3
+     - The frequency DAC range ignores node capacitance that does not follow the MIM corner, so the slow corner
+       runs out of codes.
+     - serious
+     - Nominal tail sized with all node capacitance.
+     - ``core_qsweep`` prints ``fcode_1mhz``. The row on the calibrated ``top_cal.fcode_margin`` is not built yet.
+       The core's own search already shows the gap: code 38 at tt and 118 to 120 at slow_cold, and no code
+       reaches 1 MHz at fast_hot, where the frequency DAC fails (see ``doc/failures.md``).
+   * - R4
+     - BP carries three common-mode loops and X two, so a loop tuned on one OTA rings in the core.
+     - serious
+     - Common-mode loops whose dominant pole is the node, a degenerated common-mode pair so that the loop gain
+       grows slowly with the tail, and a small steering mirror so that its pole stays fast against the few tens
+       of fF at X.
+     - ``ota_loop.cmfb_pm_deg`` by Tian's node injection at BP, LP and X at frequency codes 0 and 127 (locked row
+       ``cmfb_stability``). X is the worst node and is still short of 45 degrees.
+   * - R5
+     - Capacitance at X moves f0 with the Q code.
+     - moderate
+     - gq at half the loop tail, and no capacitor at X.
+     - ``core_qsweep.f0_shift_pct`` (locked row ``f0_shift_q``).
+   * - R6
+     - Zero crossings read the damped frequency, 0.78% low at Q = 4, and an AC run never reaches DONE.
+     - moderate
+     - Fit of the decay rate, f0 = sqrt(f_d^2 + (alpha/2 pi)^2) and Q = pi f0 / alpha.
+     - ``scripts/ringdown.tcl`` in ``top_cal``, tested on synthetic ring-downs by ``tests/test_ringdown.tcl``.
+       ``top_cal`` has not run on the whole circuit yet.
+   * - R7
+     - DC at the linear pair leaks through the quad as a 1 MHz term sampled at a fixed phase.
+     - moderate
+     - Two Q passes whose mean cancels the leak, as revised by R12 and R14.
+     - The logic bench checks the mean of the two passes. The top-level run at a shifted reference common mode
+       and two clock phases is not built yet (the detector is not built).
+   * - R8
+     - The residual f0 error enters Q as (2 Q delta)^2.
+     - moderate
+     - Q budget of 3.7% for it, detector target 0.3 mV.
+     - ``top_cal.q_err_pct`` (locked rows ``q_error`` and ``q_error_stretch``), not run yet.
+   * - R9
+     - The detector offset was referred at the wrong amplitude and Q.
+     - moderate
+     - Detector bench at the preset Q's amplitude, model injecting a voltage at the linear pair.
+     - ``detector.offset_f0_pct`` (locked row ``detector_offset``) and the model, neither built yet.
+   * - R10
+     - Filter noise randomises the last Q decisions.
+     - moderate
+     - Two-pass Q search halves its power.
+     - ``core_noise`` prints the BP noise, an estimate from .noise. The in-phase noise at the comparator input
+       needs the detector and is not built yet.
+   * - R11
+     - Releasing an override after a skipped search leaves an unsearched code.
+     - moderate
+     - A code register follows its override input while the override is high, from DONE on.
+     - ``tests/tb_dulcet_cal.sv`` (override at enable, released after DONE, code unchanged).
+   * - R12
+     - A selector swap reverses the DC leak together with the signal, so the two-pass mean keeps it.
+     - serious
+     - The second Q pass strobes on the falling clock edge, and CLK is coherent with REF at 50% duty.
+     - Detector-level run of both passes with 10 mV of DC at two clock phases over the mismatch samples, not
+       built yet. The logic does not yet select the strobe edge.
+   * - R13
+     - At Qt = 8 the Q search compresses the OTAs and detunes the filter, so the search runs to code 63.
+     - serious
+     - The Q search feeds the filter from the tap that puts 40 mVpp at BP at the target.
+     - Whole-circuit calibration at Qt = 8 at slow_cold, not built yet.
+   * - R14
+     - With the selector swap, the linear pair's own offset leak survives the falling-edge pass.
+     - serious
+     - The second pass swaps REFP and REFN at the switching quad instead of the selector.
+     - The R12 run, not built yet.
+   * - R15
+     - Overrides change the conditions of the search that still runs.
+     - serious
+     - Overrides act on the result, the frequency search always runs at the preset Q, QOVR skips only the Q
+       search.
+     - Logic bench cases for each override, not built yet (the logic still loads overrides before the searches).
+   * - R16
+     - At Qt = 8 the residual f0 error pushes Q out of 15%.
+     - serious
+     - Q error budgeted at Qt = 8 on its own, needing a residual f0 error below 1.5%.
+     - The R13 run and the model at Qt = 8, neither built yet.

@@ -1,0 +1,52 @@
+* Biquad core netlist with split nodes
+
+* Each node has a drive side (suffix d) for the transconductor outputs, and gB
+* has input pins of its own, so that loop probes can break every loop of the
+* core. biquad_core ties them together.
+.subckt biquad_net inp inn bpdp bpdn bpp bpn lpdp lpdn lpp lpn xdp xdn xp xn gbp gbn
++ if0 if1 if2 ifa igq igb vcm vdd vss
+
+* input transconductor
+xg0 inp inn bpdp bpdn bpp bpn if0 vcm vdd vss ota_cell rdeg=42 wpair=20
+
+* loop from LP back to BP, inverted by crossed outputs
+xg1 lpp lpn bpdn bpdp bpn bpp if1 vcm vdd vss ota_cell rdeg=42 wpair=20
+
+* BP to LP
+xg2 bpp bpn lpdp lpdn lpp lpn if2 vcm vdd vss ota_cell rdeg=42 wpair=20
+
+* damping path through X
+* gq runs at half the loop tail, and its degeneration puts Q near 1.4 at Q code 0.
+xgq bpp bpn xdp xdn xp xn igq vcm vdd vss ota_cell rdeg=42 wpair=10
+xga xp xn bpdn bpdp bpn bpp ifa vcm vdd vss ota_cell rdeg=42 wpair=20
+
+* gB as a resistor at X, output tied back to its input
+xgb gbp gbn xdn xdp xn xp igb vcm vdd vss ota_cell rdeg=0.1 wdeg=10 wpair=40
+
+* integrating capacitors, four 1 pF units per side
+xcbp1 bpp vss cap_cmim w=25.82u l=25.82u
+xcbp2 bpp vss cap_cmim w=25.82u l=25.82u
+xcbp3 bpp vss cap_cmim w=25.82u l=25.82u
+xcbp4 bpp vss cap_cmim w=25.82u l=25.82u
+xcbn1 bpn vss cap_cmim w=25.82u l=25.82u
+xcbn2 bpn vss cap_cmim w=25.82u l=25.82u
+xcbn3 bpn vss cap_cmim w=25.82u l=25.82u
+xcbn4 bpn vss cap_cmim w=25.82u l=25.82u
+xclp1 lpp vss cap_cmim w=25.82u l=25.82u
+xclp2 lpp vss cap_cmim w=25.82u l=25.82u
+xclp3 lpp vss cap_cmim w=25.82u l=25.82u
+xclp4 lpp vss cap_cmim w=25.82u l=25.82u
+xcln1 lpn vss cap_cmim w=25.82u l=25.82u
+xcln2 lpn vss cap_cmim w=25.82u l=25.82u
+xcln3 lpn vss cap_cmim w=25.82u l=25.82u
+xcln4 lpn vss cap_cmim w=25.82u l=25.82u
+
+* wire load estimate
+cw_bpp bpp vss 10f
+cw_bpn bpn vss 10f
+cw_lpp lpp vss 10f
+cw_lpn lpn vss 10f
+cw_xp xp vss 2f
+cw_xn xn vss 2f
+
+.ends biquad_net
