@@ -49,4 +49,11 @@ cw_lpn lpn vss 10f
 cw_xp xp vss 2f
 cw_xn xn vss 2f
 
+* common-mode and follower compensation at X
+* X carries only the transconductor terminals, so its common-mode loops would
+* cross unity near 10 MHz. 0.1 pF a side brings them to about 5 MHz, and costs
+* about 0.5% of f0 shift between Q = 2 and Q = 8.
+xcxp xp vss cap_cmim w=8.16u l=8.16u
+xcxn xn vss cap_cmim w=8.16u l=8.16u
+
 .ends biquad_net
