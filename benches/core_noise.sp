@@ -251,15 +251,15 @@ end
 
 * sum the rppd devices of every transconductor
 let named = -1
-let named = onoise_n.xcore.xg0.xrdp.nr1[index]
+let named = onoise_n.xcore.xnet.xg0.xrdp.nr1[index]
 let rppd = 0
 let devices = 0
 foreach ota $otas
   foreach resistor $resistors
     let dens = -1
-    let dens = onoise_n.xcore.{$ota}.{$resistor}.nr1
+    let dens = onoise_n.xcore.xnet.{$ota}.{$resistor}.nr1
     if mean(dens) < 0
-      echo "core_noise: no noise vector for xcore.{$ota}.{$resistor}"
+      echo "core_noise: no noise vector for xcore.xnet.{$ota}.{$resistor}"
       let failed = failed + 1
     else
       let rppd = rppd + mean(dens^2*real(frequency)*ends)*count*lnr
@@ -268,7 +268,7 @@ foreach ota $otas
   end
 end
 let share = 100*rppd/total
-echo "noise: xcore.xg0.xrdp gives $&named V/sqrt(Hz) at 1 MHz"
+echo "noise: xcore.xnet.xg0.xrdp gives $&named V/sqrt(Hz) at 1 MHz"
 echo "noise: $&devices rppd devices give $&share % of the output noise power"
 if named <= 0 | rppd <= 0
   echo "core_noise: rppd resistors make no noise, so .noise misses them"
