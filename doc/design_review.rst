@@ -39,14 +39,14 @@ it. Where that test or run is not built yet, the row says so, and the gap stands
      - BP carries three common-mode loops and X two, so a loop tuned on one OTA rings in the core.
      - serious
      - Common-mode loops whose dominant pole is the node, a degenerated common-mode pair so that the loop gain
-       grows slowly with the tail, and a small steering mirror so that its pole stays fast against the few tens
-       of fF at X.
-     - ``ota_loop.cmfb_pm_deg`` by Tian's node injection at BP, LP and X at frequency codes 0 and 127 (locked row
-       ``cmfb_stability``). X is the worst node and is still short of 45 degrees.
+       grows slowly with the tail, a small steering mirror whose pole stays fast, and 0.1 pF a side at X. The
+       plan had no capacitor at X. With the node as the dominant pole, X needs one.
+     - ``ota_loop.cmfb_pm_deg`` by Tian's node injection at BP, LP and X at frequency codes 0 and 127, and at X
+       also at Q codes 0 and 63 (locked row ``cmfb_stability``). X is the worst node.
    * - R5
      - Capacitance at X moves f0 with the Q code.
      - moderate
-     - gq at half the loop tail, and no capacitor at X.
+     - gq at half the loop tail. The 0.1 pF a side that R4 needs at X adds about 0.5% of shift.
      - ``core_qsweep.f0_shift_pct`` (locked row ``f0_shift_q``).
    * - R6
      - Zero crossings read the damped frequency, 0.78% low at Q = 4, and an AC run never reaches DONE.

@@ -30,7 +30,17 @@ and 10.9 at code 63 at tt (`core_qsweep`).
 `ota_loop` at tt gave a common-mode margin of 7 degrees at X at Q code 0 (unity gain at 4.1 MHz), against 80
 degrees at BP. X carries only a few tens of fF, so its loop crosses unity in the MHz range, and the gate node of
 the steering mirror (about 0.3 pF of sink gates driven by 50 nA in gq) made a pole below 1 MHz.
-Fix: a small steering mirror and faster followers and common-mode pair. The rerun is recorded in the README.
+Fix: a small steering mirror with faster followers and common-mode pair, which gave 31 degrees, and then 0.1 pF
+of cap_cmim on each side of X, which gives 48 degrees at X and 63 degrees for gB's own loop at tt (`ota_loop`).
+The capacitor costs 0.5% of f0 shift between the Q codes for Q = 2 and Q = 8 (1.67% in all at tt,
+`core_qsweep`). A resistor from the sense midpoint to the reference follower, which halves the common-mode loop
+gain, was also tried. It left the DC loop gain at X below 1 at Q code 63 and was dropped.
+
+## Loop bench broken by a copy of the OTA
+The first `ota_loop` carried its own copy of the OTA with the sense pins split, and a copy of the core wiring.
+Every change of the OTA had to be made twice, and the core copy was out of step once.
+Fix: the OTA is now `ota_cell`, with sense pins of its own, wrapped by `ota`, and the core is `biquad_net`, with
+split nodes, wrapped by `biquad_core`. The bench instantiates `biquad_net` and needs no copy.
 
 ## Frequency DAC fails at fast_hot
 `dac` at fast_hot gave twice the typical output current for the same input and a DNL of 1.25 LSB. Each NMOS unit
