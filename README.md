@@ -45,31 +45,29 @@ nominal loop tail is 2.9 uA (0.3625 uA into `iref`).
 
 ## Results so far
 
-Every figure is from the schematic with estimated wire loads, at the typical corner (tt, 1.2 V, 27 C), from the
-bench named. None is from an extracted layout or the model.
+Every figure is from the schematic with estimated wire loads, from the bench named, in a whole `signoff run` on
+a clean clone of this revision. None is from an extracted layout or the model. A dash means that the bench printed
+no figure at that corner, and the reason is in `signoff/pending`.
 
-| Figure | Limit | tt | Bench |
-|---|---|---|---|
-| f0 change between the Q codes for Q = 2 and Q = 8 | 3% | 1.16% | `core_qsweep` |
-| Q at Q code 0 | at most 1.5 | 1.41 | `core_qsweep` |
-| Q at Q code 63 | at least 10 | 10.87 | `core_qsweep` |
-| Worst deviation of Q from the line 1.5 to 10 | 10% | 8.7% | `core_qsweep` |
-| Q code for Q = 4 (preset) | | 18 | `core_qsweep` |
-| Frequency code for f0 = 1 MHz | 8 to 119 | 38 | `core_qsweep` |
-| HD3 at 80 mVpp differential at BP | -40 dBc | -48.6 dBc | `core_hd3` |
-| Output noise, 10 kHz to 10 MHz | 400 uVrms | 274 uVrms | `core_noise` |
-| OTA output loss on BP and LP at 1 MHz | 1% of g | 0.54% | `ota_ac` |
-| Common-mode loop margin, worst of BP, LP, X | at least 45 deg | 30.7 deg (X) | `ota_loop` |
-| Margin of gB tied as a resistor at X | at least 60 deg | 56.1 deg | `ota_loop` |
-| Bias start-up after enable or supply ramp | 10 us | 5.8 us | `bias_start` |
-| Frequency DAC DNL | 0.5 LSB | 0.02 LSB | `dac` |
+| Figure | Limit | tt | slow_cold | fast_hot | Bench |
+|---|---|---|---|---|---|
+| f0 change between the Q codes for Q = 2 and Q = 8 | 3% | 1.67% | - | 1.87% | `core_qsweep` |
+| Q at Q code 0 | at most 1.5 | 1.39 | - | 1.65 | `core_qsweep` |
+| Q at Q code 63 | at least 10 | 10.87 | - | 10.60 | `core_qsweep` |
+| Worst deviation of Q from the line 1.5 to 10 | 10% | 8.7% | - | 9.8% | `core_qsweep` |
+| Q code for Q = 4 (preset 18) | | 18 | 19 | 16 | `core_qsweep` |
+| Frequency code for f0 = 1 MHz | 8 to 119 | 38 | 117 | none | `core_qsweep`, `core_hd3` |
+| HD3 at 80 mVpp differential at BP, Q code 18 | -40 dBc | -49.4 dBc | -46.4 dBc | - | `core_hd3` |
+| Output noise, 10 kHz to 10 MHz, Q code 18 | 400 uVrms | 293 uVrms | 281 uVrms | - | `core_noise` |
+| OTA output loss on BP and LP at 1 MHz | 1% of g | 0.54% | 0.53% | 0.64% | `ota_ac` |
+| Common-mode loop margin, worst of BP, LP, X | at least 45 deg | 48.3 deg | 58.4 deg | 35.3 deg | `ota_loop` |
+| Margin of gB tied as a resistor at X | at least 60 deg | 63.5 deg | 64.1 deg | 63.5 deg | `ota_loop` |
+| Bias start-up after enable or supply ramp | 10 us | 5.8 us | 8.5 us | 5.3 us | `bias_start` |
 
-HD3 and noise above were taken at Q code 14. The calibrated f0 and Q, the calibration time and the supply current
-after calibration have no figure yet, because the detector and the whole-circuit run are not built.
-
-The slow and fast corners are run by `signoff run` in CI, and several rows miss there. At fast_hot the frequency
-DAC doubles its gain and no code reaches 1 MHz, and at slow_cold the core needs code 118 to 120 (see
-`doc/failures.md`).
+The noise figure is an estimate from .noise on the core alone. The calibrated f0 and Q, the calibration time and
+the supply current after calibration have no figure yet, because the detector and the whole-circuit run are not
+built. At fast_hot the frequency DAC doubles its gain and no code reaches 1 MHz, and at slow_cold the core needs
+code 117 and its operating point does not converge at some Q codes (see `doc/failures.md`).
 
 ## Commands
 

@@ -49,3 +49,11 @@ diodes that bias the unit cascodes leave the units in triode. `core_qsweep` at f
 at frequency code 0.
 Fix: not done yet. The units need a much higher current density, or PMOS units, whose V_SG stays near 0.2 V there.
 The Q DAC has the same structure and shows a DNL of 0.54 LSB at fast_hot.
+
+## Operating point of the core at slow_cold
+In a whole `signoff run`, `core_qsweep` at slow_cold stopped at the operating point of some frequency and Q codes
+(gmin and source stepping both fail, with a singular matrix reported at the midpoint of an OTA's degeneration
+resistor). The bench turns off ngspice's transient fallback, because that fallback once gave an f0 3.7% low, so
+the run prints no figure rather than a wrong one. A `.nodeset` of every signal node at mid supply and a
+degeneration resistor without a midpoint were each tried at slow_cold and did not help.
+Fix: not found yet.
