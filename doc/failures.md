@@ -47,8 +47,10 @@ split nodes, wrapped by `biquad_core`. The bench instantiates `biquad_net` and n
 carries 2.5 nA, and at ff and 85 C the sg13_lv NMOS needs only about 30 mV of V_GS for that, so the stacked
 diodes that bias the unit cascodes leave the units in triode. `core_qsweep` at fast_hot finds f0 above 1 MHz even
 at frequency code 0.
-Fix: not done yet. The units need a much higher current density, or PMOS units, whose V_SG stays near 0.2 V there.
-The Q DAC has the same structure and shows a DNL of 0.54 LSB at fast_hot.
+The Q DAC had the same structure and showed a DNL of 0.54 LSB at fast_hot.
+Fix: PMOS units (W = 1 um, L = 4 um, still 0.15 V of V_SG at fast_hot) with cascodes biased by a half-current
+diode stack, NMOS input diodes at 0.1 uA per finger, and narrow NMOS switches whose gate leakage stays off the
+sum. `dac` now gives a DNL below 0.006 LSB and a gain within -0.7% to +1.3% of tt at all three corners.
 
 ## Operating point of the core at slow_cold
 In a whole `signoff run`, `core_qsweep` at slow_cold stopped at the operating point of some frequency and Q codes
