@@ -34,10 +34,10 @@ w0 = g/C and Q = gB/gq. The frequency DAC moves only the four loop tails and the
 
 | Block | File | Circuit |
 |---|---|---|
-| ota | `spice/ota.spice` | NMOS subthreshold pair with split tails and rppd degeneration, folded into PMOS cascodes, cascoded NMOS sinks steered by a common-mode loop that senses the outputs through source followers and 100 kOhm rppd resistors |
-| biquad_core | `spice/biquad_core.spice` | six `ota` instances and four cap_cmim pairs of four 1 pF units |
-| fdac | `spice/fdac.spice` | 7-bit binary-weighted NMOS current DAC with a fixed 0.6 part, four matched PMOS outputs |
-| qdac | `spice/qdac.spice` | 6-bit DAC with fixed parts for the gq and gB tails |
+| ota | `spice/ota.spice`, `spice/ota_cell.spice` | NMOS subthreshold pair with split tails and rppd degeneration, folded into PMOS cascodes, cascoded NMOS sinks steered by a common-mode loop that senses the outputs through source followers and 100 kOhm rppd resistors |
+| biquad_core | `spice/biquad_core.spice`, `spice/biquad_net.spice` | six OTAs, four cap_cmim pairs of four 1 pF units, and 0.1 pF a side at X for the loops there |
+| fdac | `spice/fdac.spice` | 7-bit binary-weighted current DAC of cascoded PMOS units with a fixed 0.6 part, four matched PMOS outputs |
+| qdac | `spice/qdac.spice` | 6-bit DAC of cascoded PMOS units with fixed parts for the gq and gB tails |
 | bias | `spice/bias.spice` | constant-gm reference with start-up, VCM divider, all off with its enable low |
 
 Each OTA draws about twice its tail. Its tail is eight times the current fed into its `iref` pin, and the
@@ -51,23 +51,26 @@ no figure at that corner, and the reason is in `signoff/pending`.
 
 | Figure | Limit | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
-| f0 change between the Q codes for Q = 2 and Q = 8 | 3% | 1.67% | - | 1.87% | `core_qsweep` |
-| Q at Q code 0 | at most 1.5 | 1.39 | - | 1.65 | `core_qsweep` |
-| Q at Q code 63 | at least 10 | 10.87 | - | 10.60 | `core_qsweep` |
-| Worst deviation of Q from the line 1.5 to 10 | 10% | 8.7% | - | 9.8% | `core_qsweep` |
-| Q code for Q = 4 (preset 18) | | 18 | 19 | 16 | `core_qsweep` |
-| Frequency code for f0 = 1 MHz | 8 to 119 | 38 | 117 | none | `core_qsweep`, `core_hd3` |
-| HD3 at 80 mVpp differential at BP, Q code 18 | -40 dBc | -49.4 dBc | -46.4 dBc | - | `core_hd3` |
-| Output noise, 10 kHz to 10 MHz, Q code 18 | 400 uVrms | 293 uVrms | 281 uVrms | - | `core_noise` |
+| f0 change between the Q codes for Q = 2 and Q = 8 | 3% | 1.71% | - | 1.58% | `core_qsweep` |
+| Q at Q code 0 | at most 1.5 | 1.39 | - | 1.51 | `core_qsweep` |
+| Q at Q code 63 | at least 10 | 10.91 | - | 10.82 | `core_qsweep` |
+| Worst deviation of Q from the line 1.5 to 10 | 10% | 9.1% | - | 8.2% | `core_qsweep` |
+| Q code for Q = 4 (preset 18) | | 18 | - | 17 | `core_qsweep` |
+| Frequency code for f0 = 1 MHz | 8 to 119 | 43 | - | none | `core_qsweep` |
+| HD3 at 80 mVpp differential at BP, Q code 18 | -40 dBc | -49.0 dBc | - | - | `core_hd3` |
+| Output noise, 10 kHz to 10 MHz, Q code 18 | 400 uVrms | 293 uVrms | - | - | `core_noise` |
 | OTA output loss on BP and LP at 1 MHz | 1% of g | 0.54% | 0.53% | 0.64% | `ota_ac` |
-| Common-mode loop margin, worst of BP, LP, X | at least 45 deg | 48.3 deg | 58.4 deg | 35.3 deg | `ota_loop` |
-| Margin of gB tied as a resistor at X | at least 60 deg | 63.5 deg | 64.1 deg | 63.5 deg | `ota_loop` |
+| Common-mode loop margin, worst of BP, LP, X | at least 45 deg | 48.3 deg | - | 36.6 deg | `ota_loop` |
+| Margin of gB tied as a resistor at X | at least 60 deg | 63.6 deg | - | 63.8 deg | `ota_loop` |
 | Bias start-up after enable or supply ramp | 10 us | 5.8 us | 8.5 us | 5.3 us | `bias_start` |
+| Frequency DAC DNL | 0.5 LSB | 0.005 LSB | 0.005 LSB | 0.004 LSB | `dac` |
+| Q DAC DNL | 0.5 LSB | 0.0005 LSB | 0.0002 LSB | 0.0016 LSB | `dac` |
 
 The noise figure is an estimate from .noise on the core alone. The calibrated f0 and Q, the calibration time and
 the supply current after calibration have no figure yet, because the detector and the whole-circuit run are not
-built. At fast_hot the frequency DAC doubles its gain and no code reaches 1 MHz, and at slow_cold the core needs
-code 117 and its operating point does not converge at some Q codes (see `doc/failures.md`).
+built. At slow_cold the operating point of the core with its DACs and bias does not converge, or lands with the
+frequency DAC outputs off, and at fast_hot f0 is 1.058 MHz already at frequency code 0, because the bias current
+spreads more than a constant-gm reference should (see `doc/failures.md`).
 
 ## Commands
 
