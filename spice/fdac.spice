@@ -184,14 +184,7 @@ xunit0_0 cell0 pgate vdd vdd sg13_lv_pmos w=1u l=4u
 * sum, back to PMOS
 xsum sum sum vss vss sg13_lv_nmos w=4u l=16u ng=4 ; twice xin for the mid-code current
 xsumout sumdrain sum vss vss sg13_lv_nmos w=4u l=16u ng=4
-xsumoutc pout sumcas sumdrain vss sg13_lv_nmos w=4u l=16u ng=4 ; same fingers as xintop
-
-* cascode bias for xsumoutc
-* A quarter of the sum runs through a copy of the xsum stack, so xsumout works
-* at the drain voltage of xsum at every code.
-xsumcopy sumcas pout vdd vdd sg13_lv_pmos w=1u l=8u ; a quarter of xpa and xpb
-xsumcastop sumcas sumcas summid vss sg13_lv_nmos w=1u l=16u ; a quarter of xsumoutc
-xsumcasbot summid summid vss vss sg13_lv_nmos w=1u l=16u ; a quarter of xsum
+xsumoutc pout iin sumdrain vss sg13_lv_nmos w=4u l=16u ng=4 ; gate on the input stack, whose density is that of the sum
 
 * output mirror, 1:1 into each output
 xpa pout pout vdd vdd sg13_lv_pmos w=2u l=8u ; long for output resistance

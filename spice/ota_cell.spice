@@ -42,7 +42,11 @@ xmcsp np vcmfb vss vss sg13_lv_nmos w=1u l=1u
 xmcsn nn vcmfb vss vss sg13_lv_nmos w=1u l=1u
 
 * cascode gates from long diodes, which sit in moderate inversion above the cascodes
-xmpv vcasn vbp vdd vdd sg13_lv_pmos w=1u l=4u
+* vcasn takes its current from a PMOS diode of its own. Fed from vbp, whose
+* sink is cascoded by vcasn, the pair of loops had a stable state with no current.
+xmna vbpa iref vss vss sg13_lv_nmos w=1u l=2u ; half a unit, its drain voltage error only moves vcasn a little
+xmpa vbpa vbpa vdd vdd sg13_lv_pmos w=1u l=4u
+xmpv vcasn vbpa vdd vdd sg13_lv_pmos w=1u l=4u
 xmnv vcasn vcasn vss vss sg13_lv_nmos w=0.3u l=10u
 xmnw vcasp iref vss vss sg13_lv_nmos w=1u l=2u
 xmpw vcasp vcasp vdd vdd sg13_lv_pmos w=0.5u l=10u

@@ -54,22 +54,10 @@ sum. `dac` now gives a DNL below 0.006 LSB and a gain within -0.7% to +1.3% of t
 
 ## Operating point of the core at slow_cold
 In a whole `signoff run`, `core_qsweep` at slow_cold stopped at the operating point of some frequency and Q codes
-(gmin and source stepping both fail, with a singular matrix reported at the midpoint of an OTA's degeneration
-resistor). The bench turns off ngspice's transient fallback, because that fallback once gave an f0 3.7% low, so
-the run prints no figure rather than a wrong one. A `.nodeset` of every signal node at mid supply and a
-degeneration resistor without a midpoint were each tried at slow_cold and did not help.
-Fix: not found yet.
-
-## Frequency DAC outputs off at slow_cold
-With the PMOS-unit DACs, the whole `signoff run` found the core dead at slow_cold: the operating point converged
-only through ngspice's transient fallback, with the frequency DAC outputs near 0 V (`if0` at 51 mV) and BP at
-4 mV. The DACs alone, fed from an ideal 0.2 uA source, work there (`dac`). The DAC input now sits at 0.65 V at
-slow_cold, which leaves the bias block's PMOS output close to its edge, and the DAC's output mirror has no
-start-up of its own.
-Fix: not found yet.
-
-## f0 spread over the corners
-At a fixed frequency code f0 moves from about 0.75 of its typical value at slow_cold to about 1.3 at fast_hot,
-while the tail range of 0.6 to 1.5 moves g only from 0.73 to 1.23. The bias current spreads from -22% to +45%
-(`bias_start`), where an ideal constant-gm reference would give about -17% to +32%.
-Fix: not found yet. Cascoding the bias mirrors and a larger OTA degeneration are the candidates.
+(gmin and source stepping both fail), and with the PMOS-unit DACs every core bench found the core dead there,
+with BP at 4 mV through ngspice's transient fallback. Two bias loops had a stable state with no current. In the
+OTA, vbp came from a sink cascoded by vcasn, and vcasn took its current from vbp. In the frequency DAC, the
+cascode of the sum mirror took its bias from a copy of the output current it enables.
+Fix: vcasn takes its current from a PMOS diode of its own, fed from iref, and the sum-mirror cascode sits on the
+DAC's input stack. The operating point now converges at slow_cold, and `core_qsweep`, `core_hd3` and `ota_loop`
+print their figures there.
