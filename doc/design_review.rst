@@ -33,8 +33,8 @@ it. Where that test or run is not built yet, the row says so, and the gap stands
      - serious
      - Nominal tail sized with all node capacitance.
      - ``core_qsweep`` prints ``fcode_1mhz``. The row on the calibrated ``top_cal.fcode_margin`` is not built yet.
-       The core's own search already shows the gap: code 38 at tt and 118 to 120 at slow_cold, and no code
-       reaches 1 MHz at fast_hot, where the frequency DAC fails (see ``doc/failures.md``).
+       The core's own search already shows the gap: code 42 at tt and 124 at slow_cold, and no code reaches
+       1 MHz at fast_hot, because the bias current spreads more than planned (see ``doc/failures.md``).
    * - R4
      - BP carries three common-mode loops and X two, so a loop tuned on one OTA rings in the core.
      - serious

@@ -51,26 +51,26 @@ no figure at that corner, and the reason is in `signoff/pending`.
 
 | Figure | Limit | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
-| f0 change between the Q codes for Q = 2 and Q = 8 | 3% | 1.71% | - | 1.58% | `core_qsweep` |
-| Q at Q code 0 | at most 1.5 | 1.39 | - | 1.51 | `core_qsweep` |
-| Q at Q code 63 | at least 10 | 10.91 | - | 10.82 | `core_qsweep` |
-| Worst deviation of Q from the line 1.5 to 10 | 10% | 9.1% | - | 8.2% | `core_qsweep` |
-| Q code for Q = 4 (preset 18) | | 18 | - | 17 | `core_qsweep` |
-| Frequency code for f0 = 1 MHz | 8 to 119 | 43 | - | none | `core_qsweep` |
-| HD3 at 80 mVpp differential at BP, Q code 18 | -40 dBc | -49.0 dBc | - | - | `core_hd3` |
-| Output noise, 10 kHz to 10 MHz, Q code 18 | 400 uVrms | 293 uVrms | - | - | `core_noise` |
-| OTA output loss on BP and LP at 1 MHz | 1% of g | 0.54% | 0.53% | 0.64% | `ota_ac` |
-| Common-mode loop margin, worst of BP, LP, X | at least 45 deg | 48.3 deg | - | 36.6 deg | `ota_loop` |
-| Margin of gB tied as a resistor at X | at least 60 deg | 63.6 deg | - | 63.8 deg | `ota_loop` |
+| f0 change between the Q codes for Q = 2 and Q = 8 | 3% | 1.69% | 1.89% | 1.58% | `core_qsweep` |
+| Q at Q code 0 | at most 1.5 | 1.40 | 1.32 | 1.51 | `core_qsweep` |
+| Q at Q code 63 | at least 10 | 10.76 | 10.45 | 10.62 | `core_qsweep` |
+| Worst deviation of Q from the line 1.5 to 10 | 10% | 7.6% | 12.2% | 6.2% | `core_qsweep` |
+| Q code for Q = 4 (preset 18) | | 18 | 19 | 17 | `core_qsweep` |
+| Frequency code for f0 = 1 MHz | 8 to 119 | 42 | 124 | none | `core_qsweep` |
+| HD3 at 80 mVpp differential at BP, Q code 18 | -40 dBc | -50.4 dBc | -47.3 dBc | - | `core_hd3` |
+| Output noise, 10 kHz to 10 MHz, Q code 18 | 400 uVrms | 295 uVrms | 283 uVrms | - | `core_noise` |
+| OTA output loss on BP and LP at 1 MHz | 1% of g | 0.55% | 0.54% | 0.64% | `ota_ac` |
+| Common-mode loop margin, worst of BP, LP, X | at least 45 deg | 47.3 deg | 58.0 deg | 34.7 deg | `ota_loop` |
+| Margin of gB tied as a resistor at X | at least 60 deg | 63.5 deg | 64.1 deg | 63.8 deg | `ota_loop` |
 | Bias start-up after enable or supply ramp | 10 us | 5.8 us | 8.5 us | 5.3 us | `bias_start` |
-| Frequency DAC DNL | 0.5 LSB | 0.005 LSB | 0.005 LSB | 0.004 LSB | `dac` |
-| Q DAC DNL | 0.5 LSB | 0.0005 LSB | 0.0002 LSB | 0.0016 LSB | `dac` |
+| Frequency DAC DNL | 0.5 LSB | 0.018 LSB | 0.016 LSB | 0.020 LSB | `dac` |
+| Q DAC DNL | 0.5 LSB | 0.0004 LSB | 0.0002 LSB | 0.0016 LSB | `dac` |
 
 The noise figure is an estimate from .noise on the core alone. The calibrated f0 and Q, the calibration time and
 the supply current after calibration have no figure yet, because the detector and the whole-circuit run are not
-built. At slow_cold the operating point of the core with its DACs and bias does not converge, or lands with the
-frequency DAC outputs off, and at fast_hot f0 is 1.058 MHz already at frequency code 0, because the bias current
-spreads more than a constant-gm reference should (see `doc/failures.md`).
+built. The HD3 and noise benches tune f0 to 1 MHz first, and at fast_hot no frequency code reaches it (f0 is
+1.077 MHz at code 0), because the bias current spreads more than a constant-gm reference should (see
+`doc/failures.md`).
 
 ## Commands
 

@@ -50,7 +50,7 @@ at frequency code 0.
 The Q DAC had the same structure and showed a DNL of 0.54 LSB at fast_hot.
 Fix: PMOS units (W = 1 um, L = 4 um, still 0.15 V of V_SG at fast_hot) with cascodes biased by a half-current
 diode stack, NMOS input diodes at 0.1 uA per finger, and narrow NMOS switches whose gate leakage stays off the
-sum. `dac` now gives a DNL below 0.006 LSB and a gain within -0.7% to +1.3% of tt at all three corners.
+sum. `dac` alone now gives a DNL below 0.006 LSB and a gain within -0.7% to +1.3% of tt at all three corners.
 
 ## Operating point of the core at slow_cold
 In a whole `signoff run`, `core_qsweep` at slow_cold stopped at the operating point of some frequency and Q codes
@@ -61,3 +61,12 @@ cascode of the sum mirror took its bias from a copy of the output current it ena
 Fix: vcasn takes its current from a PMOS diode of its own, fed from iref, and the sum-mirror cascode sits on the
 DAC's input stack. The operating point now converges at slow_cold, and `core_qsweep`, `core_hd3` and `ota_loop`
 print their figures there.
+
+## f0 spread over the corners
+At a fixed frequency code f0 moves from about 0.75 of its typical value at slow_cold to about 1.3 at fast_hot,
+while the tail range of 0.6 to 1.5 moves g only from 0.73 to 1.23. The core needs frequency code 124 at
+slow_cold, and no code reaches 1 MHz at fast_hot. The bias current spreads from -22% to +45% (`bias_start`),
+where an ideal constant-gm reference would give about -17% to +32%.
+Fix: not found yet. Cascoding the bias mirrors and a larger OTA degeneration are the candidates.
+With the sum-mirror cascode moved onto the input stack, the frequency DAC's DNL in the whole run is 0.016 to
+0.020 LSB.
