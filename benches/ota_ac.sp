@@ -27,6 +27,8 @@ let failed = 0
 let vcmval = 0
 
 * cases: loop at five tails, gq at its tail, gB over its code range
+* Tails are in units of the 0.3625 uA nominal iref. The gq and gB values follow
+* the Q DAC's igq and igb at codes 0, 16, 32, 48 and 63, and must move with it.
 let kinds = vector(11)
 let kinds[0] = 0
 let kinds[1] = 0
