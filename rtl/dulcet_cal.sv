@@ -24,8 +24,9 @@ module dulcet_cal #(
     output logic       cal_en,
     output logic       sel_q,
     output logic       swap,
+    output logic       fall,
     output logic       cmp_en,
-    output logic [1:0] qt_sel
+    output logic [3:0] in_sel
 );
 
     typedef enum logic [2:0] {
@@ -44,6 +45,7 @@ module dulcet_cal #(
     logic [2:0] bit_index;
     logic       pass;
     logic [5:0] qfirst;
+    logic [5:0] qlast;
     logic       clear_bit;
 
     // synchronise enable
@@ -57,11 +59,11 @@ module dulcet_cal #(
         end
     end
 
-    // decode Qt; the reserved code 11 gives Qt = 4
-    always_comb qt_sel = (qt == 2'b11) ? 2'b01 : qt;
-
-    // the second Q pass reads the comparator inverted
+    // read the second Q pass inverted
     always_comb clear_bit = cmp ^ (state == QSEARCH && pass);
+
+    // last bit of the pass in progress
+    assign qlast = {qcode[5:1], qcode[0] & ~clear_bit};
 
     // sequence
     always_ff @(posedge clk or negedge rst_n) begin
@@ -76,46 +78,45 @@ module dulcet_cal #(
         end else if (!en_sync) begin
             state <= IDLE;
             count <= '0;
+            pass  <= 1'b0;
         end else begin
             case (state)
+                // both overrides skip both searches
                 IDLE: begin
-                    state <= START;
                     count <= '0;
+                    if (fovr && qovr) begin
+                        state <= DONE;
+                    end else begin
+                        state <= START;
+                        qcode <= QPRESET;
+                    end
                 end
 
+                // the frequency search always runs at the preset Q
                 START: begin
                     if (count == START_CYCLES - 1) begin
-                        count <= '0;
-                        if (!fovr) begin
-                            state     <= FSEARCH;
-                            bit_index <= 3'd6;
-                            fcode     <= 7'b100_0000;
-                        end else if (!qovr) begin
-                            state     <= QSEARCH;
-                            bit_index <= 3'd5;
-                            pass      <= 1'b0;
-                            qcode     <= 6'b10_0000;
-                        end else begin
-                            state <= DONE;
-                        end
+                        count     <= '0;
+                        state     <= FSEARCH;
+                        bit_index <= 3'd6;
+                        fcode     <= 7'b100_0000;
                     end else begin
                         count <= count + 1'b1;
                     end
                 end
 
-                // trial bit set, settle, then decide on the comparator
+                // set the trial bit, settle, then decide on the comparator
                 FSEARCH: begin
                     if (count == FSETTLE) begin
                         count <= '0;
                         if (clear_bit) fcode[bit_index] <= 1'b0;
                         if (bit_index == 0) begin
-                            if (!qovr) begin
+                            if (qovr) begin
+                                state <= DONE;
+                            end else begin
                                 state     <= QSEARCH;
                                 bit_index <= 3'd5;
                                 pass      <= 1'b0;
                                 qcode     <= 6'b10_0000;
-                            end else begin
-                                state <= DONE;
                             end
                         end else begin
                             bit_index            <= bit_index - 1'b1;
@@ -126,17 +127,18 @@ module dulcet_cal #(
                     end
                 end
 
+                // two passes, the second with the reference swapped; keep the rounded mean
                 QSEARCH: begin
                     if (count == QSETTLE) begin
                         count <= '0;
                         if (bit_index == 0) begin
                             if (!pass) begin
-                                qfirst    <= {qcode[5:1], qcode[0] & ~clear_bit};
+                                qfirst    <= qlast;
                                 pass      <= 1'b1;
                                 bit_index <= 3'd5;
                                 qcode     <= 6'b10_0000;
                             end else begin
-                                qcode <= 6'((7'(qfirst) + 7'({qcode[5:1], qcode[0] & ~clear_bit}) + 7'd1) >> 1);
+                                qcode <= 6'((7'(qfirst) + 7'(qlast) + 7'd1) >> 1);
                                 pass  <= 1'b0;
                                 state <= DONE;
                             end
@@ -162,12 +164,15 @@ module dulcet_cal #(
                 default: ;
             endcase
 
-            // overrides load the code registers, so a released override keeps its value
-            if (fovr) fcode <= fcode_in;
-            if (qovr) qcode <= qcode_in;
+            // follow the override inputs from DONE on, so a released override keeps its value
+            if (state == DONE || state == HOLD) begin
+                if (fovr) fcode <= fcode_in;
+                if (qovr) qcode <= qcode_in;
+            end
         end
     end
 
+    // controls of the analog blocks
     always_comb begin
         bias_en  = en_sync;
         cal_en   = (state == START) || (state == FSEARCH) || (state == QSEARCH);
@@ -176,10 +181,29 @@ module dulcet_cal #(
         cal_done = (state == HOLD);
     end
 
-    // comparator clock enable changes only while the clock is low
+    // filter input: INP/INN, T-half, T1 or T2; the Q search takes the tap for Qt (11 gives 4)
+    always_comb begin
+        in_sel = 4'b0001;
+        if (state == START || state == FSEARCH) begin
+            in_sel = 4'b0100;
+        end else if (state == QSEARCH) begin
+            case (qt)
+                2'b00:   in_sel = 4'b1000;
+                2'b10:   in_sel = 4'b0010;
+                default: in_sel = 4'b0100;
+            endcase
+        end
+    end
+
+    // change the comparator clock controls only while the clock is low
     always_ff @(negedge clk or negedge rst_n) begin
-        if (!rst_n) cmp_en <= 1'b0;
-        else        cmp_en <= (state == FSEARCH) || (state == QSEARCH);
+        if (!rst_n) begin
+            cmp_en <= 1'b0;
+            fall   <= 1'b0;
+        end else begin
+            cmp_en <= (state == FSEARCH) || (state == QSEARCH);
+            fall   <= (state == QSEARCH) && pass;
+        end
     end
 
 endmodule

@@ -3,7 +3,7 @@
 
 module dulcet_cal_cosim (
     input  logic [20:0] din,
-    output logic [20:0] dout
+    output logic [23:0] dout
 );
 
     dulcet_cal calibration (
@@ -24,7 +24,8 @@ module dulcet_cal_cosim (
         .sel_q    (dout[16]),
         .swap     (dout[17]),
         .cmp_en   (dout[18]),
-        .qt_sel   (dout[20:19])
+        .fall     (dout[19]),
+        .in_sel   (dout[23:20])
     );
 
 endmodule
