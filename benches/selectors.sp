@@ -63,8 +63,8 @@ vlpn lpn vss dc {vdd/2} ac 0 90
 * detector selector into a stand-in for the mixer pair
 xds lpp lpn bpp bpn t4p t4n selq mixp mixn vdd vss detsel
 vmixs mixs vss 0.3
-xmixp mixs mixp mixs vss sg13_lv_nmos w=4u l=1u
-xmixn mixs mixn mixs vss sg13_lv_nmos w=4u l=1u
+xmixp mixs mixp mixs vss sg13_lv_nmos w=3.5u l=0.5u
+xmixn mixs mixn mixs vss sg13_lv_nmos w=3.5u l=0.5u
 
 .control
 set num_threads=1

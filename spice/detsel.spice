@@ -24,10 +24,10 @@ xt4pp t4p selqb outn vdd sg13_lv_pmos w=2u l=0.13u
 * of a filter node's load. Every filter node therefore drives a replica of that
 * gate whenever it is off the mixer, and the replicas sit at the source voltage
 * of the mixer pair (a quarter of VDD). They must follow the mixer's pair size.
-xdpg vbias dp vbias vss sg13_lv_nmos w=4u l=1u
-xdng vbias dn vbias vss sg13_lv_nmos w=4u l=1u
-xdbng vbias dbn vbias vss sg13_lv_nmos w=4u l=1u
-xdtng vbias dtn vbias vss sg13_lv_nmos w=4u l=1u
+xdpg vbias dp vbias vss sg13_lv_nmos w=3.5u l=0.5u
+xdng vbias dn vbias vss sg13_lv_nmos w=3.5u l=0.5u
+xdbng vbias dbn vbias vss sg13_lv_nmos w=3.5u l=0.5u
+xdtng vbias dtn vbias vss sg13_lv_nmos w=3.5u l=0.5u
 
 * positive replica, LP+ in Q search or BP+ in frequency search
 xdlppn lpp selq dp vss sg13_lv_nmos w=1u l=0.13u

@@ -1,0 +1,67 @@
+* Detector comparator
+
+.subckt comparator inp inn clk out vdd vss
+
+* clock inverter
+xclkp clkb clk vdd vdd sg13_lv_pmos w=1u l=0.13u
+xclkn clkb clk vss vss sg13_lv_nmos w=0.5u l=0.13u
+
+* preamplifier tail
+* A narrow, long tail limits the evaluation current, so the input pair runs in weak
+* inversion and gives the most gain before the latch fires.
+xtail tail clkb vdd vdd sg13_lv_pmos w=1u l=1u
+
+* input pair
+* PMOS, because the input sits at 0.2 to 0.45 V, too low for an NMOS pair at ss.
+xinp fp inp tail vdd sg13_lv_pmos w=48u l=2.5u ng=8 ; 120 um2 for 0.28 mV offset sigma
+xinn fn inn tail vdd sg13_lv_pmos w=48u l=2.5u ng=8
+
+* preamplifier reset
+xrstp fp clkb vss vss sg13_lv_nmos w=0.5u l=0.13u
+xrstn fn clkb vss vss sg13_lv_nmos w=0.5u l=0.13u
+
+* latch
+* An NMOS StrongARM driven by the preamplifier. It fires once fp or fn reaches an NMOS
+* threshold, well below the tail, so the input pair is still saturated and at full gain.
+* Both preamplifier outputs end at vdd, which leaves no decision charge on the input pair.
+xlina ma fp foot vss sg13_lv_nmos w=8u l=2u ; 16 um2, offset divided by the preamplifier gain
+xlinb mb fn foot vss sg13_lv_nmos w=8u l=2u
+xlatna la lb ma vss sg13_lv_nmos w=2u l=0.5u
+xlatnb lb la mb vss sg13_lv_nmos w=2u l=0.5u
+xlatpa la lb vdd vdd sg13_lv_pmos w=2u l=0.5u
+xlatpb lb la vdd vdd sg13_lv_pmos w=2u l=0.5u
+
+* latch footer
+* Long NMOS leak more than short ones at ff 85 C, so a short footer blocks the leakage
+* of the latch inputs while clk is low.
+xfoot foot clk vss vss sg13_lv_nmos w=4u l=0.13u
+
+* latch precharge while clk is low
+xpcla la clk vdd vdd sg13_lv_pmos w=1u l=0.13u
+xpclb lb clk vdd vdd sg13_lv_pmos w=1u l=0.13u
+xpcma ma clk vdd vdd sg13_lv_pmos w=1u l=0.13u
+xpcmb mb clk vdd vdd sg13_lv_pmos w=1u l=0.13u
+
+* latch output inverters
+* Equal loads on la and lb, whatever state the SR latch holds.
+xinvpa sa la vdd vdd sg13_lv_pmos w=1u l=0.13u
+xinvna sa la vss vss sg13_lv_nmos w=0.5u l=0.13u
+xinvpb sb lb vdd vdd sg13_lv_pmos w=1u l=0.13u
+xinvnb sb lb vss vss sg13_lv_nmos w=0.5u l=0.13u
+
+* SR latch, NOR pair
+* la falls when inp is below inn, lb when inp is above.
+xlqpa lqm sa vdd vdd sg13_lv_pmos w=1u l=0.13u
+xlqpb latchq latchqb lqm vdd sg13_lv_pmos w=1u l=0.13u
+xlqna latchq sa vss vss sg13_lv_nmos w=0.5u l=0.13u
+xlqnb latchq latchqb vss vss sg13_lv_nmos w=0.5u l=0.13u
+xlbpa lbm sb vdd vdd sg13_lv_pmos w=1u l=0.13u
+xlbpb latchqb latchq lbm vdd sg13_lv_pmos w=1u l=0.13u
+xlbna latchqb sb vss vss sg13_lv_nmos w=0.5u l=0.13u
+xlbnb latchqb latchq vss vss sg13_lv_nmos w=0.5u l=0.13u
+
+* output driver
+xoutp out latchqb vdd vdd sg13_lv_pmos w=1u l=0.13u
+xoutn out latchqb vss vss sg13_lv_nmos w=0.5u l=0.13u
+
+.ends comparator
