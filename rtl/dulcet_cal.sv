@@ -195,15 +195,33 @@ module dulcet_cal #(
         end
     end
 
-    // change the comparator clock controls only while the clock is low
+    // Strobe the comparator once a decision, in the last settling cycle: on its rising edge,
+    // or half a period later on its falling edge in the second Q pass. Each enable changes
+    // only while the strobe edge it gates is low, so the gated clock has no glitch.
+    logic last_cycle;
+    logic cmp_en_rise;
+    logic cmp_en_fall;
+
+    always_comb last_cycle = (state == FSEARCH && count == FSETTLE - 1)
+                          || (state == QSEARCH && count == QSETTLE - 1);
+
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            cmp_en <= 1'b0;
-            fall   <= 1'b0;
+            cmp_en_rise <= 1'b0;
+            fall        <= 1'b0;
         end else begin
-            cmp_en <= (state == FSEARCH) || (state == QSEARCH);
-            fall   <= (state == QSEARCH) && pass;
+            cmp_en_rise <= last_cycle && !(state == QSEARCH && pass);
+            fall        <= (state == QSEARCH) && pass;
         end
     end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) cmp_en_fall <= 1'b0;
+        else        cmp_en_fall <= last_cycle && state == QSEARCH && pass;
+    end
+
+    // cmp_en_fall rises at the rising clock edge, as the inverted clock falls. A race there can
+    // start an evaluation at that edge, which the strobe half a period later overwrites.
+    always_comb cmp_en = fall ? cmp_en_fall : cmp_en_rise;
 
 endmodule

@@ -25,6 +25,7 @@ module tb_dulcet_cal;
     int passed = 0;
     int failed = 0;
     int t_done;
+    int strobes;
 
     // what each calibration saw
     bit saw_fsearch, saw_qsearch, saw_wrong_q_in_f, saw_wrong_fsel, saw_wrong_qsel;
@@ -42,6 +43,7 @@ module tb_dulcet_cal;
     task automatic strobe(input bit falling_edge);
         if (!cmp_en) return;
         if (fall != falling_edge) return;
+        strobes++;
         if (sel_q && swap && !falling_edge) saw_rise_strobe_pass2 = 1'b1;
         if (sel_q && !swap && falling_edge) saw_fall_strobe_pass1 = 1'b1;
         if (!sel_q)    cmp <= (int'(fcode) > ftarget);
@@ -94,6 +96,7 @@ module tb_dulcet_cal;
         {saw_rise_strobe_pass2, saw_fall_strobe_pass1} = '0;
         en = 1'b0;
         repeat (4) @(posedge clk);
+        strobes = 0;
         en = 1'b1;
         t_done = 0;
         for (int cycle = 0; cycle < 400 && !cal_done; cycle++) begin
@@ -119,6 +122,7 @@ module tb_dulcet_cal;
         check("Q search from the Qt = 4 tap", saw_qsearch && !saw_wrong_qsel);
         check("first pass unswapped on the rising edge", !saw_swap_pass1 && !saw_fall_pass1 && !saw_fall_strobe_pass1);
         check("second pass swapped on the falling edge", saw_pass2 && !saw_noswap_pass2 && !saw_rise_strobe_pass2);
+        check("one strobe a decision", strobes == 19);
 
         // unequal passes in both orders, rounded mean
         calibrate(100, 10, 13);
