@@ -64,4 +64,21 @@ xlbnb latchqb latchq vss vss sg13_lv_nmos w=0.5u l=0.13u
 xoutp out latchqb vdd vdd sg13_lv_pmos w=1u l=0.13u
 xoutn out latchqb vss vss sg13_lv_nmos w=0.5u l=0.13u
 
+* wire load estimate
+cw_clkb clkb vss 2f
+cw_tail tail vss 2f
+cw_fp fp vss 2f
+cw_fn fn vss 2f
+cw_ma ma vss 2f
+cw_mb mb vss 2f
+cw_foot foot vss 2f
+cw_la la vss 2f
+cw_lb lb vss 2f
+cw_sa sa vss 2f
+cw_sb sb vss 2f
+cw_lqm lqm vss 2f
+cw_lbm lbm vss 2f
+cw_latchq latchq vss 2f
+cw_latchqb latchqb vss 2f
+
 .ends comparator

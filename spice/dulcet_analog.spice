@@ -2,9 +2,9 @@
 
 .subckt dulcet_analog vdd vddd vss inp inn refp refn bpp bpn lpp lpn clk
 + d_f6 d_f5 d_f4 d_f3 d_f2 d_f1 d_f0 d_q5 d_q4 d_q3 d_q2 d_q1 d_q0
-+ d_bias_en d_cal_en d_sel_q d_swap d_cmp_en d_qt1 d_qt0 cmp_out
++ d_bias_en d_cal_en d_sel_q d_swap d_fall d_cmp_en d_sin d_sh d_s1 d_s2 cmp_out
 
-* drive codes and controls from the logic
+* codes and controls from the logic
 xbf6 f6 d_f6 vddd vss sg13g2_buf_1
 xbf5 f5 d_f5 vddd vss sg13g2_buf_1
 xbf4 f4 d_f4 vddd vss sg13g2_buf_1
@@ -22,13 +22,17 @@ xben bias_en d_bias_en vddd vss sg13g2_buf_1
 xbcal cal_en d_cal_en vddd vss sg13g2_buf_1
 xbsel sel_q d_sel_q vddd vss sg13g2_buf_1
 xbswp swap d_swap vddd vss sg13g2_buf_1
-xbqt1 qt1 d_qt1 vddd vss sg13g2_buf_1
-xbqt0 qt0 d_qt0 vddd vss sg13g2_buf_1
+xbsin sin d_sin vddd vss sg13g2_buf_1
+xbsh sh d_sh vddd vss sg13g2_buf_1
+xbs1 s1 d_s1 vddd vss sg13g2_buf_1
+xbs2 s2 d_s2 vddd vss sg13g2_buf_1
 
-* gate the comparator clock; d_cmp_en changes only while clk is low
-xcg cmp_clk clk d_cmp_en vddd vss sg13g2_and2_1
+* comparator clock on the rising edge, or the falling edge in the second Q pass
+* d_fall and d_cmp_en change only while clk is low.
+xcx clk_edge clk d_fall vddd vss sg13g2_xor2_1
+xcg cmp_clk clk_edge d_cmp_en vddd vss sg13g2_and2_1
 
-* return the decision to the logic
+* decision back to the logic
 xbcmp cmp_out cmp vddd vss sg13g2_buf_1
 
 * bias and converters
@@ -37,23 +41,33 @@ xfdac f6 f5 f4 f3 f2 f1 f0 ifdac if0 if1 if2 ifa vdd vss fdac
 xqdac q5 q4 q3 q2 q1 q0 iqdac igq igb vdd vss qdac
 
 * signal path
-xinsel inp inn t1p t1n cal_en finp finn vdd vss insel
+xinsel inp inn thp thn t1p t1n t2p t2n sin sh s1 s2 finp finn vdd vss insel
 xcore finp finn bpp bpn lpp lpn if0 if1 if2 ifa igq igb vcm vdd vss biquad_core
 
 * detector
-xdiv refp refn cal_en qt1 qt0 t1p t1n tqp tqn vdd vss refdiv
-xdsel lpp lpn bpp bpn tqp tqn sel_q swap linp linn vdd vss detsel
-xmix linp linn refp refn imix cal_en mixp mixn vdd vss mixer
+xdiv refp refn cal_en thp thn t1p t1n t2p t2n t4p t4n vdd vss refdiv
+xdsel lpp lpn bpp bpn t4p t4n sel_q linp linn vdd vss detsel
+xmix linp linn refp refn swap imix cal_en mixp mixn vdd vss mixer
 xlpf mixp mixn lpfp lpfn vss lpf
 xcmp lpfp lpfn cmp_clk cmp vdd vss comparator
+
+* supply decoupling
+* The comparator draws its supply in ns pulses at every strobe, and without local charge the
+* supply node through the package resistance is too stiff for the transient to converge.
+xdecap vdd vss cap_cmim w=81.6u l=81.6u ; 10 pF
+xdecapd vddd vss cap_cmim w=36.5u l=36.5u ; 2 pF
 
 * wire load estimate
 cw_finp finp vss 10f
 cw_finn finn vss 10f
+cw_thp thp vss 10f
+cw_thn thn vss 10f
 cw_t1p t1p vss 10f
 cw_t1n t1n vss 10f
-cw_tqp tqp vss 10f
-cw_tqn tqn vss 10f
+cw_t2p t2p vss 10f
+cw_t2n t2n vss 10f
+cw_t4p t4p vss 10f
+cw_t4n t4n vss 10f
 cw_linp linp vss 10f
 cw_linn linn vss 10f
 cw_mixp mixp vss 10f
@@ -67,6 +81,7 @@ cw_ifa ifa vss 10f
 cw_igq igq vss 10f
 cw_igb igb vss 10f
 cw_vcm vcm vss 10f
+cw_imix imix vss 10f
 cw_cclk cmp_clk vss 10f
 cw_cmp cmp vss 10f
 

@@ -76,10 +76,10 @@ xrga refa gatea vss rppd w=0.5u l=280u
 xrgb refb gateb vss rppd w=0.5u l=280u
 
 * switching quad
-xqa1 outp gatea folda vdd sg13_lv_pmos w=4u l=0.5u ; small for the fold-node pole
-xqa2 outn gateb folda vdd sg13_lv_pmos w=4u l=0.5u
-xqb1 outn gatea foldb vdd sg13_lv_pmos w=4u l=0.5u
-xqb2 outp gateb foldb vdd sg13_lv_pmos w=4u l=0.5u
+xqa1 outp gatea folda vdd sg13_lv_pmos w=8u l=1u ; 8 um2, because quad mismatch is the main detector offset
+xqa2 outn gateb folda vdd sg13_lv_pmos w=8u l=1u
+xqb1 outn gatea foldb vdd sg13_lv_pmos w=8u l=1u
+xqb2 outp gateb foldb vdd sg13_lv_pmos w=8u l=1u
 
 * loads, 2 MOhm and 0.53 pF with the resistor's own capacitance
 * The load is rppd like the bias resistor, so the gain holds over process
