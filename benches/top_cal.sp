@@ -1,5 +1,8 @@
 * top_cal: whole-circuit calibration and ring-down
 
+* The run is long, and a relative tolerance of 1e-3 keeps it near ten CPU minutes.
+.option reltol=1e-3
+
 .param tstep=360u
 .param tref=0
 .param qtarget=4

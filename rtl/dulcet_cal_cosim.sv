@@ -6,16 +6,25 @@ module dulcet_cal_cosim (
     output logic [23:0] dout
 );
 
+    logic [20:0] known;
+
+    // read unknown as 0
+    // The bridge reports an input between its thresholds as unknown, and 0 to X to 1 would
+    // count as two rising clock edges.
+    always_comb begin
+        for (int i = 0; i < 21; i++) known[i] = (din[i] === 1'b1);
+    end
+
     dulcet_cal calibration (
-        .clk      (din[0]),
-        .rst_n    (din[1]),
-        .en       (din[2]),
-        .cmp      (din[3]),
-        .qt       (din[5:4]),
-        .fovr     (din[6]),
-        .fcode_in (din[13:7]),
-        .qovr     (din[14]),
-        .qcode_in (din[20:15]),
+        .clk      (known[0]),
+        .rst_n    (known[1]),
+        .en       (known[2]),
+        .cmp      (known[3]),
+        .qt       (known[5:4]),
+        .fovr     (known[6]),
+        .fcode_in (known[13:7]),
+        .qovr     (known[14]),
+        .qcode_in (known[20:15]),
         .fcode    (dout[6:0]),
         .qcode    (dout[12:7]),
         .cal_done (dout[13]),
