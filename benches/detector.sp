@@ -1,5 +1,9 @@
 * detector: comparator flip phase over mismatch
 
+* A truncation tolerance of 1 keeps the comparator's reset edge from stopping the run in some
+* mismatch samples.
+.option trtol=1
+
 .param theta=90
 .param vcm={vdd/2}
 

@@ -1,5 +1,9 @@
 * detector_qpass: two-pass Q detection with DC at the linear pair
 
+* A truncation tolerance of 1 keeps the comparator's reset edge from stopping the run in some
+* mismatch samples.
+.option trtol=1
+
 .param vcm={vdd/2}
 .param vdc=0
 .param abp=10m
