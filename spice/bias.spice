@@ -7,19 +7,33 @@ xinvp enb en vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xinvn enb en vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * beta multiplier, K = 8
-* The current is n UT ln(K) / R, so the loop gm follows 1/R.
-xn1 ngate ngate vss vss sg13_lv_nmos w=8u l=2u ; weak inversion at 0.2 uA
-xn2a pgate ngate nres vss sg13_lv_nmos w=8u l=2u ; eight copies of xn1
-xn2b pgate ngate nres vss sg13_lv_nmos w=8u l=2u
-xn2c pgate ngate nres vss sg13_lv_nmos w=8u l=2u
-xn2d pgate ngate nres vss sg13_lv_nmos w=8u l=2u
-xn2e pgate ngate nres vss sg13_lv_nmos w=8u l=2u
-xn2f pgate ngate nres vss sg13_lv_nmos w=8u l=2u
-xn2g pgate ngate nres vss sg13_lv_nmos w=8u l=2u
-xn2h pgate ngate nres vss sg13_lv_nmos w=8u l=2u
-xres nres vss vss rppd w=0.5u l=33.5u b=20 ; about 370 kOhm sets 0.2 uA
-xp1 ngate pgate vdd vdd sg13_lv_pmos w=2u l=4u ; long for output resistance
+* The loop current is UT ln(K) / R plus the follower current V_GS / Rg. The
+* second term falls with temperature and with the threshold. It narrows the
+* spread between the slow-cold and fast-hot corners from 1.6 to 1.25, because
+* the frequency DAC can only cover about 1.45 with codes to spare.
+xn1 ndrain ngate vss vss sg13_lv_nmos w=8u l=2u ; weak inversion at 0.2 uA
+xfol pgate ndrain ngate vss sg13_lv_nmos w=0.3u l=30u ; narrow and long, keeps xn1 out of triode when fast and hot
+xrg ngate vss vss rhigh w=0.5u l=40u b=16 ; 1.85 MOhm, about a third of the current at tt
+xn2a ncas ngate nres vss sg13_lv_nmos w=8u l=2u ; eight copies of xn1
+xn2b ncas ngate nres vss sg13_lv_nmos w=8u l=2u
+xn2c ncas ngate nres vss sg13_lv_nmos w=8u l=2u
+xn2d ncas ngate nres vss sg13_lv_nmos w=8u l=2u
+xn2e ncas ngate nres vss sg13_lv_nmos w=8u l=2u
+xn2f ncas ngate nres vss sg13_lv_nmos w=8u l=2u
+xn2g ncas ngate nres vss sg13_lv_nmos w=8u l=2u
+xn2h ncas ngate nres vss sg13_lv_nmos w=8u l=2u
+xres nres vss vss rppd w=0.5u l=33.5u b=27 ; about 490 kOhm sets 0.19 uA
+xp1 ndrain pgate vdd vdd sg13_lv_pmos w=2u l=4u ; long for output resistance
 xp2 pgate pgate vdd vdd sg13_lv_pmos w=2u l=4u
+
+* cascode for xn2
+* The cascode holds xn2 near 0.25 V of drain voltage at every corner, because
+* its output resistance is poor in weak inversion and the supply would
+* otherwise move the current. The gate comes from a PMOS diode to vss, which
+* runs only when the loop does.
+xcas pgate ncasg ncas vss sg13_lv_nmos w=16u l=1u ng=4 ; wide for a small V_GS
+xpcb ncasg pgate vdd vdd sg13_lv_pmos w=1u l=4u ; half of xp2
+xpcd ncasg vss vss ncasg sg13_lv_pmos w=0.5u l=4u ; own well
 
 * reference outputs
 xpfdac ifdac pgate vdd vdd sg13_lv_pmos w=2u l=4u ; 1:1 copies of xp2
