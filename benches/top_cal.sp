@@ -5,6 +5,7 @@
 
 .param tstep=360u
 .param tref=0
+.param vrefofs=0
 .param qtarget=4
 
 * supplies through 1 Ohm, ramped up in 1 us
@@ -16,8 +17,8 @@ vsupd vddd_s 0 pwl(0 0 1u {vddd})
 rsupd vddd_s vddd 1
 
 * reference tone, 200 mVpp differential around VDD/2, from 1 kOhm per side
-vrefp refp_s 0 sin({vdd/2} 50m 1meg {tref} 0 0)
-vrefn refn_s 0 sin({vdd/2} 50m 1meg {tref} 0 180)
+vrefp refp_s 0 sin({vdd/2+vrefofs} 50m 1meg {tref} 0 0)
+vrefn refn_s 0 sin({vdd/2+vrefofs} 50m 1meg {tref} 0 180)
 rrefp refp_s refp 1k
 rrefn refn_s refn 1k
 

@@ -63,10 +63,50 @@ DAC's input stack. The operating point now converges at slow_cold, and `core_qsw
 print their figures there.
 
 ## f0 spread over the corners
-At a fixed frequency code f0 moves from about 0.75 of its typical value at slow_cold to about 1.3 at fast_hot,
-while the tail range of 0.6 to 1.5 moves g only from 0.73 to 1.23. The core needs frequency code 124 at
-slow_cold, and no code reaches 1 MHz at fast_hot. The bias current spreads from -22% to +45% (`bias_start`),
-where an ideal constant-gm reference would give about -17% to +32%.
-Fix: not found yet. Cascoding the bias mirrors and a larger OTA degeneration are the candidates.
-With the sum-mirror cascode moved onto the input stack, the frequency DAC's DNL in the whole run is 0.016 to
-0.020 LSB.
+At a fixed frequency code f0 moved from about 0.75 of its typical value at slow_cold to about 1.3 at fast_hot,
+while the tail range of 0.6 to 1.5 moves g only from 0.73 to 1.23. The core needed frequency code 124 at
+slow_cold, and no code reached 1 MHz at fast_hot. The bias current spread from -22% to +45%. With an ideal
+current source in place of the bias, slow_cold needs at least 0.158 uA and fast_hot at most 0.232 uA to lock 8
+codes inside either end, a ratio of 1.47, where even an ideal constant-gm reference gives 1.59. The input diode of
+the reference was also partly in triode at fast_hot (V_DS = V_GS = 0.07 V), and the ratioed devices saw a drain
+voltage that followed the supply.
+Fix: the input device of the reference is driven by a follower, with a rhigh resistor from its gate to ground
+that adds a current V_GS/R falling with temperature and threshold, and the ratioed devices sit under a cascode.
+The bias current is now 0.191, 0.172 and 0.210 uA at tt, slow_cold and fast_hot, and `core_qsweep` finds
+frequency codes 48, 105 and 19. Two earlier cuts of the same circuit did not hold: the cascode gate on the input
+device's drain lost the operating point at slow_cold, and a 5% smaller resistor left fast_hot 7 codes from the
+end.
+
+## Whole-circuit operating point with the IP powered down
+The first `top_cal` stopped at its operating point. At time zero the logic holds the IP disabled, so the bias,
+the core and the divider are off, and many nodes are held only by leakage, where gmin and source stepping both
+failed.
+Fix: `top_cal` starts unpowered and ramps both supplies in 1 us, which gives an operating point with every node at
+zero, then enables the IP at 5 us.
+
+## Transient stops at comparator strobe edges
+`detector` and `detector_qpass` stopped with a vanishing time step at a clock edge of the comparator in one or two
+of every few mismatch samples at tt ("trouble with node vdd"). Slowing the comparator's internal clock edges only
+moved the failure, and 10 pF of decoupling on the supply cured some samples, not all.
+Fix: 2 fF wire-load estimates on the comparator's internal nodes, a 1 fF floor on every node (`cshunt`), 10 pF of
+cap_cmim decoupling on VDD and 2 pF on VDDD in `dulcet_analog`, and a truncation tolerance of 1 in the two
+detector benches. With these, all 20 samples of each detector bench ran at tt, where 2 of 20 had still stopped
+without the tolerance.
+
+## Detector offset from the switching quad
+The first mixer's quad of 4/0.5 um PMOS gave flip phases of up to 6 degrees from quadrature in `detector` at tt
+(1.34% of f0 in the worst of three samples, against 1.5%). The quad turns its own mismatch into a DC offset after
+the chopper, which the frequency search does not cancel.
+Fix: a quad of 8/1 um, four times the area. `detector` at tt now gives at most 0.85% over its 20 samples.
+
+## Calibration logic ran at twice the clock in co-simulation
+The first whole-circuit run at tt finished calibration at 161 us instead of 320 us and ended 5% high in f0. The
+bridge into Icarus reports the clock between its two thresholds as unknown, and Verilog counts 0 to X and X to 1
+as two rising edges, so every counter ran at 2 MHz and most decisions read a stale comparator.
+Fix: the co-simulation wrapper reads any input that is not exactly 1 as 0.
+
+## Whole-circuit run time
+The first `top_cal` took 17 CPU minutes to 117 us. The comparator was strobed on every clock edge, with several
+hundred time points each, and the DACs held 190 separately drawn unit devices.
+Fix: the logic strobes the comparator once a decision, in the last settling cycle, the DAC units of a bit are the
+fingers of one device (the same mismatch for their sum), and the run uses a relative tolerance of 1e-3.
