@@ -176,6 +176,7 @@ if failed
   echo "comparator: a transient stopped early, figures are void"
   let signok = 0
   let offsetuv = 10000
+  let minuv = 10000
 end
 echo "cmp_offset_uv = $&offsetuv"
 echo "cmp_delay_ns = $&delayns"

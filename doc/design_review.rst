@@ -31,10 +31,11 @@ it. Where that test or run is not built yet, the row says so, and the gap stands
      - The frequency DAC range ignores node capacitance that does not follow the MIM corner, so the slow corner
        runs out of codes.
      - serious
-     - Nominal tail sized with all node capacitance.
-     - ``core_qsweep`` prints ``fcode_1mhz``. The row on the calibrated ``top_cal.fcode_margin`` is not built yet.
-       The core's own search already shows the gap: code 42 at tt and 124 at slow_cold, and no code reaches
-       1 MHz at fast_hot, because the bias current spreads more than planned (see ``doc/failures.md``).
+     - Nominal tail sized with all node capacitance, and a bias reference whose current falls with temperature and
+       threshold (see ``doc/failures.md``), because the constant-gm reference alone spread f0 beyond the DAC range.
+     - Project row ``fcode_margin`` on ``top_cal.fcode_margin`` (at least 8) at every corner. The calibrated codes
+       are 53 at tt, 112 at slow_cold and 23 at fast_hot (``top_cal``, schematic, one run a corner). ``core_qsweep``
+       finds 48, 105 and 19.
    * - R4
      - BP carries three common-mode loops and X two, so a loop tuned on one OTA rings in the core.
      - serious
@@ -52,30 +53,34 @@ it. Where that test or run is not built yet, the row says so, and the gap stands
      - Zero crossings read the damped frequency, 0.78% low at Q = 4, and an AC run never reaches DONE.
      - moderate
      - Fit of the decay rate, f0 = sqrt(f_d^2 + (alpha/2 pi)^2) and Q = pi f0 / alpha.
-     - ``scripts/ringdown.tcl`` in ``top_cal``, tested on synthetic ring-downs by ``tests/test_ringdown.tcl``.
-       ``top_cal`` has not run on the whole circuit yet.
+     - ``scripts/ringdown.tcl`` in ``top_cal``, tested on synthetic ring-downs by ``tests/test_ringdown.tcl``. At tt
+       the whole circuit calibrates to 0.9909 MHz and Q = 3.89 (``top_cal``, schematic).
    * - R7
      - DC at the linear pair leaks through the quad as a 1 MHz term sampled at a fixed phase.
      - moderate
      - Two Q passes whose mean cancels the leak, as revised by R12 and R14.
-     - The logic bench checks the mean of the two passes. The top-level run at a shifted reference common mode
-       and two clock phases is not built yet (the detector is not built).
+     - ``detector_qpass`` runs both Q passes with 10 mV of DC at BP+ (project row ``qpass_dc_leak``), and the logic
+       test checks the mean of the passes. ``top_cal`` at tt with the reference common mode 10 mV above VDD/2, run
+       once outside CI at two clock-to-reference phases, gave the codes of the plain run (53, 18), f0 = 0.99096 MHz
+       at both phases and Q = 3.887 and 3.885, against 0.99094 MHz and 3.887.
    * - R8
      - The residual f0 error enters Q as (2 Q delta)^2.
      - moderate
      - Q budget of 3.7% for it, detector target 0.3 mV.
-     - ``top_cal.q_err_pct`` (locked rows ``q_error`` and ``q_error_stretch``), not run yet.
+     - ``top_cal.q_err_pct`` (locked rows ``q_error`` and ``q_error_stretch``): 2.8% at tt, 11.0% at slow_cold and
+       2.2% at fast_hot (``top_cal``, schematic). The stretch limit of 8% is missed at slow_cold.
    * - R9
      - The detector offset was referred at the wrong amplitude and Q.
      - moderate
      - Detector bench at the preset Q's amplitude, model injecting a voltage at the linear pair.
-     - ``detector.offset_f0_pct`` (locked row ``detector_offset``) and the model, neither built yet.
+     - ``detector.offset_f0_pct`` over 20 mismatch samples at tt (locked row ``detector_offset``), at the preset Q
+       amplitude of 20 mV peak: 0.46% in the worst sample. The model is not built.
    * - R10
      - Filter noise randomises the last Q decisions.
      - moderate
      - Two-pass Q search halves its power.
-     - ``core_noise`` prints the BP noise, an estimate from .noise. The in-phase noise at the comparator input
-       needs the detector and is not built yet.
+     - ``core_noise`` prints the BP noise, an estimate from .noise. The in-phase noise at the comparator input over
+       the lowpass bandwidth is not computed yet.
    * - R11
      - Releasing an override after a skipped search leaves an unsearched code.
      - moderate
@@ -84,27 +89,35 @@ it. Where that test or run is not built yet, the row says so, and the gap stands
    * - R12
      - A selector swap reverses the DC leak together with the signal, so the two-pass mean keeps it.
      - serious
-     - The second Q pass strobes on the falling clock edge, and CLK is coherent with REF at 50% duty.
-     - Detector-level run of both passes with 10 mV of DC at two clock phases over the mismatch samples, not
-       built yet. The logic does not yet select the strobe edge.
+     - The second Q pass swaps REFP and REFN at the mixer quad, strobes the comparator on the falling clock edge and
+       is read inverted. CLK must be coherent with REF at 50% duty.
+     - ``detector_qpass``: both passes with 10 mV of DC between BP+ and the tap at two clock-to-reference phases,
+       over 20 mismatch samples at tt (project row ``qpass_dc_leak``, at most 1% of Qt). The two-pass result moves by
+       at most 0.34% of Qt, where the first pass alone moves by up to 5.0%. ``tests/tb_dulcet_cal.sv`` checks the
+       strobe edge and the swap of each pass.
    * - R13
      - At Qt = 8 the Q search compresses the OTAs and detunes the filter, so the search runs to code 63.
      - serious
-     - The Q search feeds the filter from the tap that puts 40 mVpp at BP at the target.
-     - Whole-circuit calibration at Qt = 8 at slow_cold, not built yet.
+     - The Q search feeds the filter from the tap that puts 40 mVpp at BP at the target (T-half for Qt = 8, T1 for 4,
+       T2 for 2), and the linear pair compares BP+ with T4+.
+     - Project row ``q_error_qt8``: whole-circuit calibration at Qt = 8 at slow_cold gives Q = 8.50 (6.2%). At Qt = 2
+       at fast_hot, run once, it gives Q = 1.90 (5.1%) and f0 1.6% high (``top_cal`` with qtarget 2, schematic).
    * - R14
      - With the selector swap, the linear pair's own offset leak survives the falling-edge pass.
      - serious
      - The second pass swaps REFP and REFN at the switching quad instead of the selector.
-     - The R12 run, not built yet.
+     - The R12 run, whose 20 samples each give the linear pair an offset of its own. The two-pass result moves by
+       at most 0.34% of Qt.
    * - R15
      - Overrides change the conditions of the search that still runs.
      - serious
-     - Overrides act on the result, the frequency search always runs at the preset Q, QOVR skips only the Q
-       search.
-     - Logic bench cases for each override, not built yet (the logic still loads overrides before the searches).
+     - Overrides act on the result. The frequency search always runs at the preset Q, QOVR skips only the Q search,
+       both skip both, and a register follows its input from DONE on.
+     - ``tests/tb_dulcet_cal.sv``: each override alone and both together, at enable and raised during a search, and
+       codes following their inputs from DONE on.
    * - R16
      - At Qt = 8 the residual f0 error pushes Q out of 15%.
      - serious
      - Q error budgeted at Qt = 8 on its own, needing a residual f0 error below 1.5%.
-     - The R13 run and the model at Qt = 8, neither built yet.
+     - Project row ``q_error_qt8`` (6.2% at slow_cold). The model run at Qt = 8 with the detector offset at both
+       signs is not built.
