@@ -66,7 +66,7 @@ its two-flop synchroniser, the sequence is:
 | DONE | 1 | INP/INN | off | none |
 
 The frequency search always runs at the preset Q code (18), and the Q code is the rounded mean of the two passes.
-CAL_DONE rises 320 cycles after EN is synchronised. QOVR skips the Q search, FOVR with QOVR skips both, and from
+CAL_DONE rises 320.5 us after EN at every corner (`top_cal`). QOVR skips the Q search, FOVR with QOVR skips both, and from
 DONE on each code register follows its override input while the override is high, so a released override keeps
 its last value. QT selects Qt: 00 gives 2, 01 gives 4, 10 gives 8 and 11 gives 4.
 
