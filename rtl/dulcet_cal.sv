@@ -47,6 +47,7 @@ module dulcet_cal #(
     logic [5:0] qfirst;
     logic [5:0] qlast;
     logic       clear_bit;
+    logic       second_pass;
 
     // synchronise enable
     always_ff @(posedge clk or negedge rst_n) begin
@@ -60,7 +61,8 @@ module dulcet_cal #(
     end
 
     // read the second Q pass inverted
-    always_comb clear_bit = cmp ^ (state == QSEARCH && pass);
+    always_comb second_pass = (state == QSEARCH) && pass;
+    always_comb clear_bit = cmp ^ second_pass;
 
     // last bit of the pass in progress
     assign qlast = {qcode[5:1], qcode[0] & ~clear_bit};
@@ -177,7 +179,7 @@ module dulcet_cal #(
         bias_en  = en_sync;
         cal_en   = (state == START) || (state == FSEARCH) || (state == QSEARCH);
         sel_q    = (state == QSEARCH);
-        swap     = (state == QSEARCH) && pass;
+        swap     = second_pass;
         cal_done = (state == HOLD);
     end
 
@@ -196,8 +198,8 @@ module dulcet_cal #(
     end
 
     // Strobe the comparator once a decision, in the last settling cycle: on its rising edge,
-    // or half a period later on its falling edge in the second Q pass. Each enable changes
-    // only while the strobe edge it gates is low, so the gated clock has no glitch.
+    // or half a period later on its falling edge in the second Q pass. cmp_en_rise changes
+    // only while the clock is low, so its gated clock has no glitch.
     logic last_cycle;
     logic cmp_en_rise;
     logic cmp_en_fall;
@@ -210,14 +212,14 @@ module dulcet_cal #(
             cmp_en_rise <= 1'b0;
             fall        <= 1'b0;
         end else begin
-            cmp_en_rise <= last_cycle && !(state == QSEARCH && pass);
-            fall        <= (state == QSEARCH) && pass;
+            cmp_en_rise <= last_cycle && !second_pass;
+            fall        <= second_pass;
         end
     end
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) cmp_en_fall <= 1'b0;
-        else        cmp_en_fall <= last_cycle && state == QSEARCH && pass;
+        else        cmp_en_fall <= last_cycle && second_pass;
     end
 
     // cmp_en_fall rises at the rising clock edge, as the inverted clock falls. A race there can

@@ -107,6 +107,18 @@ module tb_dulcet_cal;
                  f, q1, q2, qt, fovr, qovr, fcode, qcode, t_done);
     endtask
 
+    // raise an override some cycles into a calibration
+    task automatic raise_override(input int cycles, input bit frequency, input int value);
+        repeat (cycles) @(posedge clk);
+        if (frequency) begin
+            fovr = 1'b1;
+            fcode_in = 7'(value);
+        end else begin
+            qovr = 1'b1;
+            qcode_in = 6'(value);
+        end
+    endtask
+
     initial begin
         $display("running the calibration logic test");
         repeat (3) @(posedge clk);
@@ -184,11 +196,7 @@ module tb_dulcet_cal;
         // Q override raised during the frequency search
         fork
             calibrate(60, 15, 15);
-            begin
-                repeat (60) @(posedge clk);
-                qovr = 1'b1;
-                qcode_in = 6'd5;
-            end
+            raise_override(60, 1'b0, 5);
         join
         check("Q override during the search keeps the preset there", saw_fsearch && !saw_wrong_q_in_f && fcode == 7'd60);
         check("Q override during the search skips the Q search", !saw_qsearch && qcode == 6'd5);
@@ -197,11 +205,7 @@ module tb_dulcet_cal;
         // frequency override raised during the Q search
         fork
             calibrate(60, 15, 15);
-            begin
-                repeat (200) @(posedge clk);
-                fovr = 1'b1;
-                fcode_in = 7'd99;
-            end
+            raise_override(200, 1'b1, 99);
         join
         check("frequency override during the Q search leaves it unchanged", saw_qsearch && qcode == 6'd15);
         check("frequency override applies at done", fcode == 7'd99);
