@@ -17,8 +17,8 @@ it. Where that test or run is not built yet, the row says so, and the gap stands
    * - R1
      - At 4 MOhm per OTA side, BP and LP lose 4% of g, Q tops out near 7 and no code gives Q = 8.
      - serious
-     - Folded-cascode OTA with about 26 MOhm per side, Q DAC fixed parts that put Q at 1.40 at code 0 and
-       10.76 at code 63 at tt, preset taken from the measured sweep (code 18).
+     - Folded-cascode OTA with about 26 MOhm per side, Q DAC fixed parts that put Q at 1.38 at code 0 and
+       10.76 at code 63 at tt (``core_qsweep``, schematic), preset taken from the measured sweep (code 18).
      - ``core_qsweep`` prints ``q_code0``, ``q_code63`` and ``qcode_q4``. Project rows ``q_range_low`` and
        ``q_range_high`` hold them at every corner, and ``q_linearity`` holds the deviation from the line 1.5 to 10.
    * - R2

@@ -72,8 +72,8 @@ its last value. QT selects Qt: 00 gives 2, 01 gives 4, 10 gives 8 and 11 gives 4
 
 ## Results so far
 
-Every figure is from the schematic with estimated wire loads, from the bench named, in a whole `signoff run` of
-this revision. None is from an extracted layout or the model. The whole-circuit figures come from `top_cal`, which
+Every figure is from the schematic with estimated wire loads, from the bench named, in the whole `signoff run`
+that `.ci/run` made on a clean clone of this revision. None is from an extracted layout or the model. The whole-circuit figures come from `top_cal`, which
 runs every analog block on transistors and the logic in Icarus through calibration and then fits the ring-down of
 BP after a 20 mV input step.
 
@@ -106,10 +106,11 @@ The common-mode loop margin at X is short at fast_hot, and it stands in `signoff
 slow_cold (11%) misses the stretch goal of 8%. The supply current misses the stretch goal of 30 uA, because the
 gB OTA carries Q times the gq tail. The noise figure is an estimate from .noise on the core alone.
 
-Two runs outside CI are recorded here. `top_cal` at fast_hot with Qt = 2 calibrated to Q = 1.898 (5.1% low) and
-f0 1.6% high (`signoff sim signoff/dulcet.toml top_cal --corner fast_hot --at qtarget=2`). `top_cal` at tt with
-the reference common mode 10 mV above VDD/2 gave the same codes (53, 18), f0 = 0.99096 MHz and Q = 3.887, and
-with the reference also delayed by a quarter period it gave f0 = 0.99096 MHz and Q = 3.885.
+Three runs outside CI, on the schematic, are recorded here. `top_cal` at fast_hot with Qt = 2 calibrated to
+Q = 1.898 (5.1% low) and f0 1.6% high (`signoff sim signoff/dulcet.toml top_cal --corner fast_hot --at
+qtarget=2`). `top_cal` at tt with the reference common mode 10 mV above VDD/2 (`--at vrefofs=0.01`) gave the same
+codes (53, 18), f0 = 0.99096 MHz and Q = 3.887, and with the reference also delayed by a quarter period
+(`--at vrefofs=0.01 --at tref=0.25e-6`) it gave f0 = 0.99096 MHz and Q = 3.885.
 
 ## Commands
 

@@ -99,6 +99,21 @@ The first mixer's quad of 4/0.5 um PMOS gave flip phases of up to 6 degrees from
 the chopper, which the frequency search does not cancel.
 Fix: a quad of 8/1 um, four times the area. `detector` at tt now gives at most 0.85% over its 20 samples.
 
+## First comparator left decision charge on its input
+The first comparator was a PMOS-input StrongARM with cascodes and a 120 um2 input pair. In `comparator` at tt,
+the latch swing reached the pair through its drains and left 10 to 20 uV on the 300 kOhm source that depended on
+the last decision, and the output toggled with a +50 uV input.
+Fix: a clocked PMOS preamplifier whose outputs drive the gates of an NMOS StrongARM. Both preamplifier outputs end
+at VDD, so no decision charge reaches the input, and every input of 20 uV and more resolves at all three corners.
+
+## Two-pass bench read a start-up transient
+The first `detector_qpass` ran each pass from its own operating point and read it at 10.5 us. It showed a two-pass
+move of 1.2% of Qt at nominal, and 0.7% when read at 13.5 us. The 1 MHz leak of the DC at the pair starts at time
+zero, and the lowpass's response to that start decays with a time constant near 6 us and has opposite signs in
+the two passes, so the mean keeps it. In the calibration the leak runs for the whole pass and has settled.
+Fix: one run holds both passes, 20 us each, with the swap between them as the logic makes it, and each pass is
+read at its end. The move is now at most 0.34% over 20 samples.
+
 ## Calibration logic ran at twice the clock in co-simulation
 The first whole-circuit run at tt finished calibration at 161 us instead of 320 us and ended 5% high in f0. The
 bridge into Icarus reports the clock between its two thresholds as unknown, and Verilog counts 0 to X and X to 1
