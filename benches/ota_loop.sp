@@ -1,54 +1,13 @@
 biquad core loop margins by Tian injection
 
-.param fbit6=0 fbit5=0 fbit4=0 fbit3=0 fbit2=0 fbit1=0 fbit0=0
-.param qbit5=0 qbit4=0 qbit3=0 qbit2=0 qbit1=0 qbit0=0
+.param fcode=0 qcode=0
 
 * KLU with dynamic gmin stepping alone finds the operating point in about a
 * third of the time of the default solver, and every AC run repeats it.
 .option klu gminsteps=1
 
-* supplies
-vsup supply 0 {vdd}
-rsup supply vdd 1
-vsupd supplyd 0 {vddd}
-rsupd supplyd vddd 1
-vss vss 0 0
-
-* enable and code bits through kit buffers
-ven enlogic vss {vddd}
-xben en enlogic vddd vss sg13g2_buf_1
-vf6 lf6 vss {vddd*fbit6}
-vf5 lf5 vss {vddd*fbit5}
-vf4 lf4 vss {vddd*fbit4}
-vf3 lf3 vss {vddd*fbit3}
-vf2 lf2 vss {vddd*fbit2}
-vf1 lf1 vss {vddd*fbit1}
-vf0 lf0 vss {vddd*fbit0}
-xbf6 f6 lf6 vddd vss sg13g2_buf_1
-xbf5 f5 lf5 vddd vss sg13g2_buf_1
-xbf4 f4 lf4 vddd vss sg13g2_buf_1
-xbf3 f3 lf3 vddd vss sg13g2_buf_1
-xbf2 f2 lf2 vddd vss sg13g2_buf_1
-xbf1 f1 lf1 vddd vss sg13g2_buf_1
-xbf0 f0 lf0 vddd vss sg13g2_buf_1
-vq5 lq5 vss {vddd*qbit5}
-vq4 lq4 vss {vddd*qbit4}
-vq3 lq3 vss {vddd*qbit3}
-vq2 lq2 vss {vddd*qbit2}
-vq1 lq1 vss {vddd*qbit1}
-vq0 lq0 vss {vddd*qbit0}
-xbq5 q5 lq5 vddd vss sg13g2_buf_1
-xbq4 q4 lq4 vddd vss sg13g2_buf_1
-xbq3 q3 lq3 vddd vss sg13g2_buf_1
-xbq2 q2 lq2 vddd vss sg13g2_buf_1
-xbq1 q1 lq1 vddd vss sg13g2_buf_1
-xbq0 q0 lq0 vddd vss sg13g2_buf_1
-
-* bias and converters
-xbias en vdd vss vcm ifdac iqdac imix bias
-xfdac f6 f5 f4 f3 f2 f1 f0 ifdac if0 if1 if2 ifa vdd vss fdac
-xqdac q5 q4 q3 q2 q1 q0 iqdac igq igb vdd vss qdac
-xdmix imix imix vss vss sg13_lv_nmos w=2u l=2u
+* supplies, codes, bias and converters
+.include benches/core_common.inc
 
 * input from 1 kOhm sources at mid supply
 vip sip vss dc {vdd/2}
@@ -103,7 +62,6 @@ let crossings = 0
 let start = 0
 let fcode = 0
 let qcode = 0
-let bit = 0
 let lowgain = 0
 let highgain = 0
 
@@ -125,32 +83,8 @@ while combo < combos
   let qcode = qcodes[combo]
 
   * set both codes
-  let bit = floor(fcode/1) - 2*floor(fcode/2)
-  alterparam fbit0 = $&bit
-  let bit = floor(fcode/2) - 2*floor(fcode/4)
-  alterparam fbit1 = $&bit
-  let bit = floor(fcode/4) - 2*floor(fcode/8)
-  alterparam fbit2 = $&bit
-  let bit = floor(fcode/8) - 2*floor(fcode/16)
-  alterparam fbit3 = $&bit
-  let bit = floor(fcode/16) - 2*floor(fcode/32)
-  alterparam fbit4 = $&bit
-  let bit = floor(fcode/32) - 2*floor(fcode/64)
-  alterparam fbit5 = $&bit
-  let bit = floor(fcode/64) - 2*floor(fcode/128)
-  alterparam fbit6 = $&bit
-  let bit = floor(qcode/1) - 2*floor(qcode/2)
-  alterparam qbit0 = $&bit
-  let bit = floor(qcode/2) - 2*floor(qcode/4)
-  alterparam qbit1 = $&bit
-  let bit = floor(qcode/4) - 2*floor(qcode/8)
-  alterparam qbit2 = $&bit
-  let bit = floor(qcode/8) - 2*floor(qcode/16)
-  alterparam qbit3 = $&bit
-  let bit = floor(qcode/16) - 2*floor(qcode/32)
-  alterparam qbit4 = $&bit
-  let bit = floor(qcode/32) - 2*floor(qcode/64)
-  alterparam qbit5 = $&bit
+  alterparam fcode = $&fcode
+  alterparam qcode = $&qcode
   reset
 
   * pick the loops
