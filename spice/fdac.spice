@@ -67,16 +67,16 @@ xsumout sumdrain sum vss vss sg13_lv_nmos w=4u l=16u ng=4
 xsumoutc pout iin sumdrain vss sg13_lv_nmos w=4u l=16u ng=4 ; gate on the input stack, whose density is that of the sum
 
 * output mirror, 1:1 into each output
-xpa pout pout vdd vdd sg13_lv_pmos w=2u l=8u ; long for output resistance
-xpb pout pout vdd vdd sg13_lv_pmos w=2u l=8u
-xpif0_0 if0 pout vdd vdd sg13_lv_pmos w=2u l=8u
-xpif0_1 if0 pout vdd vdd sg13_lv_pmos w=2u l=8u
-xpif1_0 if1 pout vdd vdd sg13_lv_pmos w=2u l=8u
-xpif1_1 if1 pout vdd vdd sg13_lv_pmos w=2u l=8u
-xpif2_0 if2 pout vdd vdd sg13_lv_pmos w=2u l=8u
-xpif2_1 if2 pout vdd vdd sg13_lv_pmos w=2u l=8u
-xpifa_0 ifa pout vdd vdd sg13_lv_pmos w=2u l=8u
-xpifa_1 ifa pout vdd vdd sg13_lv_pmos w=2u l=8u
+xpa pout pout vdd vdd sg13_lv_pmos w=2u l=32u ; long and in strong inversion, so that the four outputs match within 1%
+xpb pout pout vdd vdd sg13_lv_pmos w=2u l=32u
+xpif0_0 if0 pout vdd vdd sg13_lv_pmos w=2u l=32u
+xpif0_1 if0 pout vdd vdd sg13_lv_pmos w=2u l=32u
+xpif1_0 if1 pout vdd vdd sg13_lv_pmos w=2u l=32u
+xpif1_1 if1 pout vdd vdd sg13_lv_pmos w=2u l=32u
+xpif2_0 if2 pout vdd vdd sg13_lv_pmos w=2u l=32u
+xpif2_1 if2 pout vdd vdd sg13_lv_pmos w=2u l=32u
+xpifa_0 ifa pout vdd vdd sg13_lv_pmos w=2u l=32u
+xpifa_1 ifa pout vdd vdd sg13_lv_pmos w=2u l=32u
 
 cw_sum sum vss 10f ; wire load estimate
 cw_iin iin vss 2f ; wire load estimate
