@@ -5,11 +5,13 @@
 .subckt ota_cell inp inn outp outn sensep sensen iref vcm vdd vss rdeg=42 wdeg=0.5 wpair=20
 
 * reference diode, one unit of iref
-xmref iref iref vss vss sg13_lv_nmos w=2u l=2u
+* Every device on iref is 4 um long. At 2 um the mismatch of this diode
+* against the tails gave Q at the top Q code a spread of 6% over samples.
+xmref iref iref vss vss sg13_lv_nmos w=4u l=4u
 
 * split tails, four units a side
-xmtp sp iref vss vss sg13_lv_nmos w=8u l=2u ng=4
-xmtn sn iref vss vss sg13_lv_nmos w=8u l=2u ng=4
+xmtp sp iref vss vss sg13_lv_nmos w=16u l=4u ng=4
+xmtn sn iref vss vss sg13_lv_nmos w=16u l=4u ng=4
 
 * input pair, wide to stay in weak inversion
 xm1 foldn inp sp vss sg13_lv_nmos w={wpair*1u} l=1u ng=4
@@ -21,7 +23,7 @@ xrdp sp cs vss rppd w={wdeg*1u} l={rdeg*wdeg*1u}
 xrdn cs sn vss rppd w={wdeg*1u} l={rdeg*wdeg*1u}
 
 * PMOS bias, one unit through a cascoded sink
-xmnb nb iref vss vss sg13_lv_nmos w=2u l=2u
+xmnb nb iref vss vss sg13_lv_nmos w=4u l=4u
 xmnbc vbp vcasn nb vss sg13_lv_nmos w=2u l=1u
 xmpb vbp vbp vdd vdd sg13_lv_pmos w=2u l=4u
 
@@ -34,7 +36,8 @@ xmcp outp vcasp foldp vdd sg13_lv_pmos w=4u l=1u
 xmcn outn vcasp foldn vdd sg13_lv_pmos w=4u l=1u
 
 * NMOS output sinks under cascodes, steered by the common-mode loop
-* The steering mirror is small, because its gate node must stay a fast pole
+* The steering mirror is 1:2 between devices of one length, so its ratio holds at every
+* corner, and its diode carries enough current to keep the gate node a fast pole
 * against the few tens of fF at X.
 xmkp outp vcasn np vss sg13_lv_nmos w=4u l=1u
 xmkn outn vcasn nn vss sg13_lv_nmos w=4u l=1u
@@ -44,31 +47,33 @@ xmcsn nn vcmfb vss vss sg13_lv_nmos w=1u l=1u
 * cascode gates from long diodes, which sit in moderate inversion above the cascodes
 * vcasn takes its current from a PMOS diode of its own. Fed from vbp, whose
 * sink is cascoded by vcasn, the pair of loops had a stable state with no current.
-xmna vbpa iref vss vss sg13_lv_nmos w=1u l=2u ; half a unit, its drain voltage error only moves vcasn a little
+xmna vbpa iref vss vss sg13_lv_nmos w=2u l=4u ; half a unit, its drain voltage error only moves vcasn a little
 xmpa vbpa vbpa vdd vdd sg13_lv_pmos w=1u l=4u
 xmpv vcasn vbpa vdd vdd sg13_lv_pmos w=1u l=4u
 xmnv vcasn vcasn vss vss sg13_lv_nmos w=0.3u l=10u
-xmnw vcasp iref vss vss sg13_lv_nmos w=1u l=2u
+xmnw vcasp iref vss vss sg13_lv_nmos w=2u l=4u
 xmpw vcasp vcasp vdd vdd sg13_lv_pmos w=0.5u l=10u
 
 * source followers for common-mode sense, half a unit each
 xmfp vdd sensep fp vss sg13_lv_nmos w=2u l=1u
 xmfn vdd sensen fn vss sg13_lv_nmos w=2u l=1u
 xmfr vdd vcm fr vss sg13_lv_nmos w=2u l=1u
-xmsfp fp iref vss vss sg13_lv_nmos w=1u l=2u
-xmsfn fn iref vss vss sg13_lv_nmos w=1u l=2u
-xmsfr fr iref vss vss sg13_lv_nmos w=1u l=2u
+xmsfp fp iref vss vss sg13_lv_nmos w=2u l=4u
+xmsfn fn iref vss vss sg13_lv_nmos w=2u l=4u
+xmsfr fr iref vss vss sg13_lv_nmos w=2u l=4u
 
 * sense resistors, 100 kOhm each, kept off the integrating nodes
 xrsp fp cms vss rppd w=0.5u l=192u
 xrsn fn cms vss rppd w=0.5u l=192u
 
 * common-mode amplifier, degenerated PMOS pair so that its gain barely grows with the tail
-xmct ct vbp vdd vdd sg13_lv_pmos w=2u l=4u
-xrca ct ca vss rppd w=0.5u l=250u
-xrcb ct cb vss rppd w=0.5u l=250u
+* The tail is twice what the steering diode draws at VCM, so the pair balances there and
+* the outputs carry no systematic common-mode offset.
+xmct ct vbp vdd vdd sg13_lv_pmos w=5.5u l=4u
+xrca ct ca vss rppd w=0.5u l=125u
+xrcb ct cb vss rppd w=0.5u l=125u
 xmca vss cms ca vdd sg13_lv_pmos w=1u l=0.5u
 xmcb vcmfb fr cb vdd sg13_lv_pmos w=1u l=0.5u
-xmcd vcmfb vcmfb vss vss sg13_lv_nmos w=0.5u l=5u
+xmcd vcmfb vcmfb vss vss sg13_lv_nmos w=0.5u l=1u
 
 .ends ota_cell
