@@ -125,3 +125,19 @@ The first `top_cal` took 17 CPU minutes to 117 us. The comparator was strobed on
 hundred time points each, and the DACs held 190 separately drawn unit devices.
 Fix: the logic strobes the comparator once a decision, in the last settling cycle, the DAC units of a bit are the
 fingers of one device (the same mismatch for their sum), and the run uses a relative tolerance of 1e-3.
+
+## Frequency DAC outputs mismatched by 2%
+`dac_match` over 20 mismatch samples at tt gave a spread of the four frequency DAC outputs of up to 2.19%, against
+1%. Each output was two 2/8 um PMOS devices in moderate inversion, where the threshold mismatch of 64 um2 turns
+into about 0.6% of current per device.
+Fix: the output mirror on 2/32 um devices, in strong inversion at twice the area. The worst spread is now 0.61% over
+the same samples, and `dac` gives the same DNL and range at the three corners.
+
+## Q at the top Q code spread by 6% over mismatch
+`core_q63` over 10 mismatch samples at tt gave Q at Q code 63 from 9.72 to 11.59 (sigma 0.64), two samples under
+10. The reference diode of each OTA was 2/2 um, and its threshold mismatch of about 2 mV in weak inversion moves
+the tail by about 6%, in gB and gq alike.
+Fix: every device on iref in the OTA at L = 4 um, the reference diode at 4/4 um, so each mirror keeps its ratio
+and the area grows four times. Q at code 63 now spans 10.41 to 11.28 (sigma 0.31). Scaling only the diode's
+width, or only the diode and the tails, left the other iref mirrors at another current and the operating point
+of the core failed at every corner.
