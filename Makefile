@@ -1,8 +1,9 @@
 # dulcet-biquad
 
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all logic test unit demo clean
+.PHONY: all logic layout test unit demo clean
 
 all: logic
 
@@ -11,6 +12,15 @@ logic: build/logic/dulcet_cal.vvp
 build/logic/dulcet_cal.vvp: rtl/dulcet_cal.sv rtl/dulcet_cal_cosim.sv
 	mkdir -p build/logic
 	iverilog -g2012 -o $@ $^
+
+layout: build/layout/biquad_core.gds
+
+# Magic leaves the resistor marker out of its GDS, so extblock.py adds it.
+build/layout/biquad_core.gds: layout/biquad_core.tcl layout/extblock.py
+	mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/biquad_core.tcl
+	$(KLAYOUT_PYTHON) layout/extblock.py $@
 
 unit: logic
 	tclsh tests/test_ringdown.tcl

@@ -1,0 +1,22 @@
+# Resistor marker for Magic's GDS
+
+import sys
+import klayout.db as db
+
+# Add EXTBlock over every poly resistor, because Magic leaves it out of its GDS
+path = sys.argv[1]
+layout = db.Layout()
+layout.read(path)
+poly = layout.layer(5, 0)
+polyres = layout.layer(128, 0)
+extblock = layout.layer(111, 0)
+count = 0
+for cell in layout.each_cell():
+    bodies = db.Region(cell.shapes(polyres))
+    if bodies.is_empty():
+        continue
+    strips = db.Region(cell.shapes(poly)).interacting(bodies) + bodies
+    cell.shapes(extblock).insert(strips.merged().sized(180))
+    count += 1
+layout.write(path)
+print(f"extblock: {count} resistor cells marked in {path}")
