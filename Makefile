@@ -3,7 +3,7 @@
 PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all logic layout test unit demo clean
+.PHONY: all logic layout test unit demo crossings clean
 
 all: logic
 
@@ -33,6 +33,10 @@ test: unit
 
 demo: logic
 	signoff sim signoff/dulcet.toml top_cal --corner tt
+
+# about 3.5 CPU hours, outside CI; the results are recorded in doc/corners.md
+crossings: logic
+	signoff run benches/crossings.toml
 
 clean:
 	rm -rf build

@@ -2,6 +2,10 @@ biquad core Q sweep at the fcode that tunes f0 to 1 MHz
 
 .param fcode=64 qcode=18
 
+* KLU with dynamic gmin stepping alone finds the operating point at every code. The
+* default solver failed at Q code 63 at tt.
+.option klu gminsteps=1
+
 * supplies, codes, bias and converters
 .include benches/core_common.inc
 

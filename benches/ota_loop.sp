@@ -47,7 +47,7 @@ iprobe_gbn vss xn dc 0 ac 0 180
 
 .control
 set num_threads=1
-save bppd bpnd lppd lpnd xpd xnd xp xn
+save bppd bpnd lppd lpnd xpd xnd xp xn vcm
 save vprobe_bpp#branch vprobe_bpn#branch vprobe_lpp#branch vprobe_lpn#branch
 save vprobe_xp#branch vprobe_xn#branch vprobe_gbp#branch vprobe_gbn#branch
 
@@ -64,6 +64,8 @@ let fcode = 0
 let qcode = 0
 let lowgain = 0
 let highgain = 0
+let cmworst = 0
+let cmnode = 0
 
 let combos = 6
 
@@ -86,6 +88,22 @@ while combo < combos
   alterparam fcode = $&fcode
   alterparam qcode = $&qcode
   reset
+
+  * common mode of BP, LP and X against VCM
+  op
+  let cmnode = 1e3*abs((v(bppd) + v(bpnd))/2 - v(vcm))
+  if cmnode > cmworst
+    let const.cmworst = cmnode
+  end
+  let cmnode = 1e3*abs((v(lppd) + v(lpnd))/2 - v(vcm))
+  if cmnode > cmworst
+    let const.cmworst = cmnode
+  end
+  let cmnode = 1e3*abs((v(xpd) + v(xnd))/2 - v(vcm))
+  if cmnode > cmworst
+    let const.cmworst = cmnode
+  end
+  destroy all
 
   * pick the loops
   * Only X sees the gB tail, so the other common-mode loops run at the preset
@@ -227,6 +245,7 @@ else
   echo "cmfb_ugf_mhz = $&cmfbugf"
   echo "follower_pm_deg = $&followerworst"
   echo "follower_ugf_mhz = $&followerugf"
+  echo "cm_offset_mv = $&cmworst"
 end
 .endc
 .end

@@ -8,12 +8,13 @@ xinvn enb en vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * beta multiplier, K = 8
 * The loop current is UT ln(K) / R plus the follower current V_GS / Rg. The
-* second term falls with temperature and with the threshold. It narrows the
-* spread between the slow-cold and fast-hot corners from 1.6 to 1.25, because
-* the frequency DAC can only cover about 1.45 with codes to spare.
+* second term falls with temperature and with the threshold, which narrows the
+* spread of the frequency code over temperature and process. Rg is rppd like R,
+* because rhigh spreads by 25% between its corners, against 10% for rppd, and
+* then slow devices with fast passives ran out of frequency codes.
 xn1 ndrain ngate vss vss sg13_lv_nmos w=8u l=2u ; weak inversion at 0.2 uA
-xfol pgate ndrain ngate vss sg13_lv_nmos w=0.3u l=30u ; narrow and long, keeps xn1 out of triode when fast and hot
-xrg ngate vss vss rhigh w=0.5u l=40u b=16 ; 1.85 MOhm, about a third of the current at tt
+xfol pgate ndrain ngate vss sg13_lv_nmos w=0.6u l=30u ; narrow and long, keeps xn1 out of triode when fast and hot
+xrg ngate vss vss rppd w=0.5u l=40u b=100 ; 2.1 MOhm, about a third of the current at tt
 xn2a ncas ngate nres vss sg13_lv_nmos w=8u l=2u ; eight copies of xn1
 xn2b ncas ngate nres vss sg13_lv_nmos w=8u l=2u
 xn2c ncas ngate nres vss sg13_lv_nmos w=8u l=2u
@@ -22,7 +23,7 @@ xn2e ncas ngate nres vss sg13_lv_nmos w=8u l=2u
 xn2f ncas ngate nres vss sg13_lv_nmos w=8u l=2u
 xn2g ncas ngate nres vss sg13_lv_nmos w=8u l=2u
 xn2h ncas ngate nres vss sg13_lv_nmos w=8u l=2u
-xres nres vss vss rppd w=0.5u l=33.5u b=27 ; about 490 kOhm sets 0.19 uA
+xres nres vss vss rppd w=0.5u l=40u b=27 ; about 580 kOhm sets 0.18 uA
 xp1 ndrain pgate vdd vdd sg13_lv_pmos w=2u l=4u ; long for output resistance
 xp2 pgate pgate vdd vdd sg13_lv_pmos w=2u l=4u
 
@@ -35,9 +36,22 @@ xcas pgate ncasg ncas vss sg13_lv_nmos w=16u l=1u ng=4 ; wide for a small V_GS
 xpcb ncasg pgate vdd vdd sg13_lv_pmos w=1u l=4u ; half of xp2
 xpcd ncasg vss vss ncasg sg13_lv_pmos w=0.5u l=4u ; own well
 
+* replica of the xn2 branch for the Q DAC
+* A quarter of xn2 on four times the resistor runs at its current density and carries
+* a quarter of the UT ln(K) / R part alone. Q at code 63 falls by 7% from cold to hot
+* at a fixed gq tail, and rises with the tail through gq's degeneration, so the Q DAC
+* takes half of its current from this part, which rises with temperature. The replica
+* is small because every gate on ngate slows the start-up.
+xn3a nq3 ngate nres3 vss sg13_lv_nmos w=8u l=2u
+xn3b nq3 ngate nres3 vss sg13_lv_nmos w=8u l=2u
+xres3 nres3 vss vss rppd w=0.5u l=40u b=111 ; four times xres
+xcas3 pqgate ncasg nq3 vss sg13_lv_nmos w=4u l=1u ; a quarter of xcas
+xpq pqgate pqgate vdd vdd sg13_lv_pmos w=1u l=4u
+
 * reference outputs
-xpfdac ifdac pgate vdd vdd sg13_lv_pmos w=2u l=4u ; 1:1 copies of xp2
-xpqdac iqdac pgate vdd vdd sg13_lv_pmos w=2u l=4u
+xpfdac ifdac pgate vdd vdd sg13_lv_pmos w=2u l=4u ; 1:1 copy of xp2
+xpqdac iqdac pgate vdd vdd sg13_lv_pmos w=1u l=4u ; half of xp2
+xpqdac2 iqdac pqgate vdd vdd sg13_lv_pmos w=3u l=4u ng=3 ; three copies of xpq
 xpmix imix pgate vdd vdd sg13_lv_pmos w=2u l=4u
 
 * start-up
@@ -46,14 +60,15 @@ xpmix imix pgate vdd vdd sg13_lv_pmos w=2u l=4u
 * which holds the kick device off, because a weak sense lets the start-up
 * loop oscillate.
 xsu1 start enb vdd vdd sg13_lv_pmos w=0.15u l=60u ; weak pull-up
-xsensea start ngate vss vss sg13_lv_nmos w=8u l=2u ; four copies of xn1
-xsenseb start ngate vss vss sg13_lv_nmos w=8u l=2u
-xsensec start ngate vss vss sg13_lv_nmos w=8u l=2u
-xsensed start ngate vss vss sg13_lv_nmos w=8u l=2u
+xsensea start ngate vss vss sg13_lv_nmos w=4u l=1u ; short, to keep gate area off ngate
+xsenseb start ngate vss vss sg13_lv_nmos w=4u l=1u
+xsensec start ngate vss vss sg13_lv_nmos w=4u l=1u
+xsensed start ngate vss vss sg13_lv_nmos w=4u l=1u
 xkick pgate start vss vss sg13_lv_nmos w=0.5u l=2u
 
 * power-down clamps
 xoffp pgate en vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xoffq pqgate en vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xoffn ngate enb vss vss sg13_lv_nmos w=0.5u l=0.13u
 xoffs start enb vss vss sg13_lv_nmos w=0.5u l=0.13u
 xoffv vcm enb vss vss sg13_lv_nmos w=0.5u l=0.13u

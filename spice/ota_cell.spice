@@ -66,12 +66,13 @@ xmsfr fr iref vss vss sg13_lv_nmos w=2u l=4u
 xrsp fp cms vss rppd w=0.5u l=192u
 xrsn fn cms vss rppd w=0.5u l=192u
 
-* common-mode amplifier, degenerated PMOS pair so that its gain barely grows with the tail
+* common-mode amplifier, lightly degenerated PMOS pair
 * The tail is twice what the steering diode draws at VCM, so the pair balances there and
-* the outputs carry no systematic common-mode offset.
+* the outputs carry no systematic common-mode offset. A larger degeneration drop starves
+* the tail at the gB tail of Q code 63 and moves X up by 50 mV.
 xmct ct vbp vdd vdd sg13_lv_pmos w=5.5u l=4u
-xrca ct ca vss rppd w=0.5u l=125u
-xrcb ct cb vss rppd w=0.5u l=125u
+xrca ct ca vss rppd w=0.5u l=50u
+xrcb ct cb vss rppd w=0.5u l=50u
 xmca vss cms ca vdd sg13_lv_pmos w=1u l=0.5u
 xmcb vcmfb fr cb vdd sg13_lv_pmos w=1u l=0.5u
 xmcd vcmfb vcmfb vss vss sg13_lv_nmos w=0.5u l=1u

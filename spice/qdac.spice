@@ -4,7 +4,7 @@
 * The gB fixed part is a little smaller than the gq one, so that Q sits below
 * 1.5 at code 0 and passes 10 at code 63 with margin. Both are counted in
 * 1 um fingers of the reference, which carries the input current in 22.7 of them.
-.param wfixq=10.2u wfixb=9.7u
+.param wfixq=10.2u wfixb=10.15u
 
 * input, stacked diodes
 * The units are PMOS because the NMOS needs almost no gate voltage at these
