@@ -58,12 +58,13 @@ set unit_side 25.82
 set x_unit_side 8.16
 
 # Connections: drain gate source, or the two ends of a resistor
+# mkn and mcn are drawn with source and drain exchanged, so that both outputs lie on the outer side of each pair.
 array set pins {
     mref {iref iref vss}      mtp {sp iref vss}         mtn {sn iref vss}
     m1 {foldn inp sp}         m2 {foldp inn sn}         dummy {vss vss vss}
     mnb {nb iref vss}         mnbc {vbp vcasn nb}       mpb {vbp vbp vdd}
     msp {foldp vbp vdd}       msn {foldn vbp vdd}       mcp {outp vcasp foldp}
-    mcn {outn vcasp foldn}    mkp {outp vcasn np}       mkn {outn vcasn nn}
+    mcn {foldn vcasp outn}    mkp {outp vcasn np}       mkn {nn vcasn outn}
     mcsp {np vcmfb vss}       mcsn {nn vcmfb vss}       mna {vbpa iref vss}
     mpa {vbpa vbpa vdd}       mpv {vcasn vbpa vdd}      mnv {vcasn vcasn vss}
     mnw {vcasp iref vss}      mpw {vcasp vcasp vdd}     mfp {vdd sensep fp}
@@ -73,32 +74,34 @@ array set pins {
     rdp {sp cs}  rdn {cs sn}  rsp {fp cms}  rsn {cms fn}  rca {ca ct}  rcb {ct cb}
 }
 
-# Finger order in each row, one entry a finger
+# Finger order in each row, one entry a finger, with - ending a group and + leaving a space inside one
 # The devices on the ports stand next to the port zone, to keep their tracks short.
 # The fold sources and cascodes stand over the pair, because wiring on the fold nodes
 # adds excess phase to every transconductor and raises Q at the top Q codes.
 # The tail mirror is one array, the two tails interleaved about the reference.
 set half [expr {[lindex $size(mtp) 3] / 2}]
 set bottom_row [concat {
-    dummy m1 m2 m2 m1 m1 m2 m2 m1 dummy - mkp mkn mfp mfn mfr - mcsp mcsn mnbc mnv mcd -} \
+    dummy m1 m2 m2 m1 m1 m2 m2 m1 dummy - mkp mkn - mfp mfn mfr - mcsp mcsn mnbc mnv mcd -} \
     [string repeat "mtp mtn " $half] [string repeat "mref " [lindex $size(mref) 3]] \
     [string repeat "mtn mtp " $half] {- mnb mna mnw msfp msfn msfr}]
 set top_row {
-    msp msn msp msn msp msn mcp mcn mca mcb mpb mct mpa mpv mpw
+    msp msn msp msn msp msn mcp mcn + mca mcb mpb mct mpa mpv mpw
 }
 set top_resistors {{rdp rdn} {rsp rsn} {rca rcb}}
 
 # Channel tracks of the transconductor, bottom up, with a quiet net between the two sides of a port
 # The fold nodes take the lowest tracks with empty ones beside them, to keep their stubs from the pair short.
+# Empty tracks also keep the port nets off the long rail and bias tracks, which loaded BP, LP and X.
 set ota_nets {
-    foldn - foldp - vss inp iref inn vcm outp vdd outn vbp sensep vcasn sensen
+    foldn - foldp - vss - inp - iref - inn - vcm - outp - vdd - outn - vbp - sensep - vcasn - sensen -
     sp sn nb vcasp np nn vcmfb vbpa fp fn fr cms ct ca cb
 }
 set ota_ports {inp inn outp outn sensep sensen iref vcm}
 
 # Port zone at the left end, one slot a micron
-# The rail stubs and an empty slot keep the two sides of each port apart.
-set port_slots {inp iref inn vcm outp vdd outn vss sensep {} sensen}
+# Each pair of port nets has the same neighbours on its two sides, so that the two sides of a node load alike.
+set port_slots {{} inp iref inn {} outp vdd outn {} sensep vss sensen {} vcm}
+set zone [expr {2.0 + [llength $port_slots]}]
 proc slot_x {net} {
     global port_slots
     return [expr {1.0 + [lsearch -exact $port_slots $net]}]
@@ -190,12 +193,16 @@ proc place {cell instance generator parameters x y flip} {
 # A PMOS group in a row facing up gets room for a well tie at each end.
 # Returns the groups as kind, left, right and top.
 proc place_row {cell names y flip wpair connections_name used_name} {
-    global size pins
+    global size pins zone
     upvar $connections_name connections $used_name used
-    set x 13.0
+    set x $zone
     set groups {}
     set group {}
     foreach name [concat $names -] {
+        if {$name eq "+"} {
+            set x [expr {$x + 1.0}]
+            continue
+        }
         if {$name eq "-"} {
             if {$group ne ""} {lappend groups $group; set group {}}
             set x [expr {$x + 1.0}]
@@ -220,8 +227,10 @@ proc place_row {cell names y flip wpair connections_name used_name} {
         lassign [dict get $device bbox] x1 y1 x2 y2
         foreach terminal {D G S} net $pins($name) shift {-0.04 0 0.04} {
             lassign [dict get $device $terminal] xt yt
+            # Take a source on the row's own rail straight to it, to keep rail stubs out of the channel.
+            set rail [expr {$terminal ne "G" && $net eq ($flip ? "vdd" : "vss")}]
             if {$flip} {
-                lappend connections [list $net $xt $yt top]
+                lappend connections [list $net $xt $yt [expr {$rail ? "up" : "top"}]]
                 if {$terminal eq "G"} {
                     rect m2 [expr {$xt - 0.11}] [expr {$yt - 0.5}] [expr {$xt + 0.11}] [expr {$yt + 0.1}]
                 } elseif {$finger < 1} {
@@ -231,7 +240,7 @@ proc place_row {cell names y flip wpair connections_name used_name} {
                     rect m1 [expr {$xt - 0.15}] $yt [expr {$xt + 0.15}] [expr {$yt + 0.45}]
                 }
             } else {
-                lappend connections [list $net [expr {$xt + $shift}] $yt bottom]
+                lappend connections [list $net [expr {$xt + $shift}] $yt [expr {$rail ? "down" : "bottom"}]]
                 if {$finger < 0.5 && $terminal ne "G"} {
                     rect m1 [expr {$xt - 0.15}] [expr {$yt - 0.45}] [expr {$xt + 0.15}] $yt
                 }
@@ -376,8 +385,16 @@ proc draw_ota {cell wpair rdeg wdeg} {
         lassign $connection net x y side
         if {![info exists track($net)]} {error "$cell: no track for $net"}
         set yt $track($net)
-        lappend extent($net) $x
+        if {$side ni {up down}} {lappend extent($net) $x}
         switch $side {
+            up {
+                vwire m2 $x $y [expr {$y_tie + 0.6}]
+                via 1 $x [expr {$y_tie + 0.4}]
+            }
+            down {
+                vwire m2 $x 0.8 $y
+                via 1 $x 1.0
+            }
             bottom {
                 vwire m2 $x $y [expr {$yt + 0.16}]
                 via 2 $x $yt below
@@ -503,7 +520,7 @@ proc cell_name {kind} {
 
 # Draw biquad_net: transconductors, capacitor array, bus and split stubs
 proc draw_net {} {
-    global variant row bus_nets bus_pitch gaps array_nets header_nets unit_side x_unit_side ota_ports
+    global variant row bus_nets bus_pitch gaps array_nets header_nets unit_side x_unit_side ota_ports zone
     foreach name [array names variant] {
         lassign $variant($name) wpair rdeg wdeg
         set ota_size($name) [draw_ota [cell_name $name] $wpair $rdeg $wdeg]
@@ -517,7 +534,8 @@ proc draw_net {} {
     set gap_y 5.0
     set pitch_x [expr {$unit + $gap_x}]
     set pitch_y [expr {$unit + $gap_y}]
-    set ax0 6.0
+    # Put the second column under the gap before g1, so that the lanes up to the bus pass over no line
+    set ax0 [expr {[lindex $ota_size([lindex $row 1]) 0] + 0.5 - 2 * $pitch_x}]
     set ay0 10.0
     set ax1 [expr {$ax0 + 5 * $pitch_x + $unit}]
     set ay1 [expr {$ay0 + 5 * $pitch_y + $unit}]
@@ -540,12 +558,14 @@ proc draw_net {} {
                 top_via 5 $cx $yv
             } else {
                 # run a unit's top plate to its net's line in the gap on its left
+                # The two sides of a node swap slots in every other gap, so that their straps are equally long.
                 set net [lindex $array_nets [expr {$r - 1}] [expr {$c - 1}]]
                 set k [lsearch $header_nets $net]
-                set xl [expr {$x - $gap_x + 2.84 + 4.0 * $k}]
+                set slot [dict get [expr {$c % 2 ? {0 1 2 3 5 4 7 6} : {0 3 2 1 5 6 7 4}}] $k]
+                set xl [expr {$x - $gap_x + 2.84 + 4.0 * $slot}]
                 rect m6 [expr {$xl - 1.0}] [expr {$cy - 1.0}] [expr {$cx - $pad + 0.5}] [expr {$cy + 1.0}]
                 top_via 6 $xl $cy
-                lappend lines($k) $xl
+                lappend lines($k) [list $xl $cy]
             }
         }
     }
@@ -554,15 +574,23 @@ proc draw_net {} {
     # join each net's lines to its header above the array
     set y_header0 [expr {$ay1 + 4.0}]
     set y_header_top [expr {$y_header0 + 4.0 * 7}]
-    set y_line_bottom [expr {$ay0 + $pitch_y + $unit / 2 - 1.0}]
+    # Each header runs only over its own lines, because top metal crossing other nets loads BP and LP.
+    # A BP line runs up to the BP- header and an LP line to its own, which gave the most even sides in the extraction.
     foreach k {0 2 5 7} {
+        set net [lindex $header_nets $k]
         set yh [expr {$y_header0 + 4.0 * $k}]
-        set header_y([lindex $header_nets $k]) $yh
-        rect m6 [expr {$ax0}] [expr {$yh - 1.0}] [expr {$ax1}] [expr {$yh + 1.0}]
-        foreach xl [lsort -unique -real $lines($k)] {
-            rect m7 [expr {$xl - 1.0}] $y_line_bottom [expr {$xl + 1.0}] [expr {$y_header_top + 1.0}]
+        set y_line_top [expr {$y_header0 + 4.0 * ($k < 4 ? 2 : $k) + 1.0}]
+        set header_y($net) $yh
+        set xs {}
+        foreach line $lines($k) {
+            lassign $line xl cy
+            rect m7 [expr {$xl - 1.0}] [expr {$cy - 1.0}] [expr {$xl + 1.0}] $y_line_top
             top_via 6 $xl $yh
+            lappend xs $xl
         }
+        set xs [lsort -real $xs]
+        set header_x($net) [list [lindex $xs 0] [lindex $xs end]]
+        rect m6 [expr {[lindex $xs 0] - 1.0}] [expr {$yh - 1.0}] [expr {[lindex $xs end] + 1.0}] [expr {$yh + 1.0}]
     }
 
     # ring the array with substrate ties and join the bar to it
@@ -581,10 +609,19 @@ proc draw_net {} {
     }
 
     # place the transconductors in one row
+    # Leave a gap before g1 for the array lanes and one before gB for the X capacitors,
+    # so that these Metal5 lines pass over no transconductor, and carry the rails across each gap.
+    set lane_gap [dict create g1 19.0 gB 28.0]
     set y_row [expr {$y_header_top + 5.0}]
     set x 0.0
     foreach {name kind mirror nets} $row {
         lassign $ota_size($kind) width height
+        if {[dict exists $lane_gap $name]} {
+            set lane_x($name) $x
+            set x [expr {$x + [dict get $lane_gap $name]}]
+            rect m1 $lane_x($name) $y_row $x [expr {$y_row + 2.0}]
+            rect m1 $lane_x($name) [expr {$y_row + $height - 2.0}] $x [expr {$y_row + $height}]
+        }
         place_cell biquad_net [cell_name $kind] $x $y_row $mirror
         set ota_x($name) $x
         foreach net [concat $nets vcm] port $ota_ports {
@@ -621,12 +658,14 @@ proc draw_net {} {
     }
 
     # run the array headers up to the bus on Metal5, all four lanes equally long
-    set x_lane [expr {$ota_x(g1) + 30.0}]
+    set x_lane [expr {$lane_x(g1) + 2.5}]
     set y_lane_top [expr {max($track(bpp), $track(bpn), $track(lpp), $track(lpn)) + 0.6}]
     foreach net {bpp bpn lpn lpp} offset {0 4.0 10.0 14.0} {
         set xl [expr {$x_lane + $offset}]
         set yt $track($net)
         vwire m5 $xl $y_header0 $y_lane_top 1.0
+        lassign $header_x($net) hx1 hx2
+        rect m6 [expr {min($xl, $hx1) - 1.0}] [expr {$header_y($net) - 1.0}] [expr {max($xl, $hx2) + 1.0}] [expr {$header_y($net) + 1.0}]
         top_via 5 $xl $header_y($net)
         via 3 $xl $yt above
         via 4 $xl [expr {$yt + 0.3}]
@@ -635,8 +674,8 @@ proc draw_net {} {
 
     # place the X capacitors beside gB and run them up to the bus
     set y_x [expr {$y_row - 16.0}]
-    foreach net {xp xn} offset {24.0 40.0} {
-        set x [expr {$ota_x(gB) + $offset}]
+    foreach net {xp xn} offset {1.0 14.5} {
+        set x [expr {$lane_x(gB) + $offset}]
         place biquad_net c_$net cap_cmim "w $x_unit_side l $x_unit_side" $x $y_x 0
         set side [expr {$x_unit_side + 1.2}]
         set cx [expr {$x + $side / 2}]
@@ -660,7 +699,7 @@ proc draw_net {} {
     set k 0
     foreach pair $gaps {
         lassign $pair lower upper
-        set base [expr {[string match x* $lower] ? $ota_x(gB) + 19.0 : $ota_x(g1) + 21.0}]
+        set base [expr {[string match x* $lower] ? $ota_x(gB) + $zone + 6.0 : $ota_x(g1) + $zone + 8.0}]
         set xg [expr {$base + 0.8 * ($k % 4)}]
         lassign [lsort -real [list $track($lower) $track($upper)]] y1 y2
         set ym [expr {($y1 + $y2) / 2}]
@@ -676,17 +715,18 @@ proc draw_net {} {
 
     # label every port at the top edge, near the transconductors that use it
     set label_x [dict create \
-        inp [expr {$ota_x(g1) - 13.0}] inn [expr {$ota_x(g1) - 13.8}] if0 [expr {$ota_x(g1) - 14.6}] \
-        vcm [expr {$ota_x(g1) - 15.4}] if1 [expr {$ota_x(g1) + 26.0}] if2 [expr {$ota_x(g2) + 13.0}] \
-        ifa [expr {$ota_x(gq) - 13.0}] igq [expr {$ota_x(gB) - 13.0}] igb [expr {$ota_x(gB) + 30.0}]]
+        inp [expr {$lane_x(g1) - $zone}] inn [expr {$lane_x(g1) - $zone - 0.8}] \
+        if0 [expr {$lane_x(g1) - $zone - 1.6}] vcm [expr {$lane_x(g1) - $zone - 2.4}] \
+        if1 [expr {$ota_x(g1) + $zone + 13.0}] if2 [expr {$ota_x(g2) + $zone}] \
+        ifa [expr {$ota_x(gq) - $zone}] igq [expr {$lane_x(gB) - $zone}] igb [expr {$ota_x(gB) + $zone + 17.0}]]
     set k 0
     foreach net {bpdp bpp bpdn bpn lpdp lpp lpdn lpn} {
-        dict set label_x $net [expr {$ota_x(g1) + 13.0 + 0.8 * $k}]
+        dict set label_x $net [expr {$ota_x(g1) + $zone + 0.8 * $k}]
         incr k
     }
     set k 0
     foreach net {xdp xp gbp xdn xn gbn} {
-        dict set label_x $net [expr {$ota_x(gB) + 13.0 + 0.8 * $k}]
+        dict set label_x $net [expr {$ota_x(gB) + $zone + 0.8 * $k}]
         incr k
     }
     dict for {net xl} $label_x {
