@@ -12,19 +12,25 @@ vsup vdd 0 {vdd}
 vsupd vddd 0 {vddd}
 vss vss 0 0
 
-* input from the lowpass impedance
+* input through the mixer's load and the lowpass
+* The source stands for the mixer's output, whose load is 2 MOhm of rppd and 0.53 pF a side.
 * The differential input steps from vfirst to vsecond at 2 us and back at 22 us.
 vinp srcp 0 pwl(0 {vcm+vfirst/2} 2u {vcm+vfirst/2} 2.005u {vcm+vsecond/2} 22u {vcm+vsecond/2} 22.005u {vcm+vfirst/2})
 vinn srcn 0 pwl(0 {vcm-vfirst/2} 2u {vcm-vfirst/2} 2.005u {vcm-vsecond/2} 22u {vcm-vsecond/2} 22.005u {vcm-vfirst/2})
-rinp srcp inp 300k
-rinn srcn inn 300k
-xcinp inp vss cap_cmim w=48u l=48u
-xcinn inn vss cap_cmim w=48u l=48u
+xrmp srcp mixp vss rppd w=0.5u l=100u b=38
+xrmn srcn mixn vss rppd w=0.5u l=100u b=38
+xcmixp mixp vss cap_cmim w=15u l=15u
+xcmixn mixn vss cap_cmim w=15u l=15u
+xlpf mixp mixn inp inn vss lpf
+cw_inp inp vss 10f
+cw_inn inn vss 10f
 
-* clock and output load
+* clock, enable and output load
 vclk clksrc 0 pulse(0 {vddd} 0.5u 5n 5n {width} {period})
 xbufclk clk clksrc vddd vss sg13g2_buf_1
-xcmp inp inn clk out vdd vss comparator
+ven ensrc 0 {vddd}
+xbufen en ensrc vddd vss sg13g2_buf_1
+xcmp inp inn clk en out vdd vss comparator
 xbufout outbuf out vddd vss sg13g2_buf_1
 
 .control
@@ -41,6 +47,8 @@ let trials[7] = -20u
 let right = vector(8)
 let kick = 0
 let kickcm = 0
+let kicklpf = 0
+let swing = 0
 let idd = 0
 let half = 0.6
 let vcommon = 0
@@ -58,8 +66,8 @@ let tend = 0
 
 * Fixed inputs: five decisions each. The decision at 4.5 us is read at 5.45 us, in the
 * reset phase, and the input is read at 5.49 us, 1 us after it.
-* The kick is taken from the inputs up to 100 uV. The pair channel charge also leaves a
-* disturbance of about a tenth of the input, of the same sign, which cannot flip a decision.
+* The differential kick is taken from the inputs up to 100 uV. The lowpass kick is the
+* largest move of either lowpass output through the strobe at 4.5 us and its falling edge.
 let n = 0
 while n lt 8
   let vtrial = trials[n]
@@ -71,12 +79,29 @@ while n lt 8
   let tend = time[length(time) - 1]
   if n = 0
     meas tran vsupply find v(vdd) at=0.1u
-    meas tran vcommon find v(srcp) at=0.1u
+    meas tran vcommonp find v(srcp) at=0.1u
+    meas tran vcommonn find v(srcn) at=0.1u
+    let vcommon = (vcommonp + vcommonn)/2
     let half = vsupply/2
   end
   meas tran decision find v(out) at=5.45u
   meas tran vpin find v(inp) at=5.49u
   meas tran vnin find v(inn) at=5.49u
+
+  * lowpass outputs through the strobe at 4.5 us and its falling edge
+  meas tran vpbefore find v(inp) at=4.49u
+  meas tran vnbefore find v(inn) at=4.49u
+  meas tran vphigh max v(inp) from=4.49u to=5.49u
+  meas tran vplow min v(inp) from=4.49u to=5.49u
+  meas tran vnhigh max v(inn) from=4.49u to=5.49u
+  meas tran vnlow min v(inn) from=4.49u to=5.49u
+  let moves = vector(4)
+  let moves[0] = abs(vphigh - vpbefore)
+  let moves[1] = abs(vplow - vpbefore)
+  let moves[2] = abs(vnhigh - vnbefore)
+  let moves[3] = abs(vnlow - vnbefore)
+  let swing = vecmax(moves)
+  let kicklpf = (swing gt kicklpf) ? swing : kicklpf
   let good = (decision gt half) eq (trials[n] gt 0)
   if tend lt 5.49u
     let good = 0
@@ -87,7 +112,7 @@ while n lt 8
   if n gt 1
     let kick = (disturb gt kick) ? disturb : kick
   end
-  let disturbcm = abs((vpin + vnin)/2 - vcommon + trials[n]/2)
+  let disturbcm = abs((vpin + vnin)/2 - vcommon)
   let kickcm = (disturbcm gt kickcm) ? disturbcm : kickcm
   let vtrialuv = trials[n]*1e6
   let decuv = decision
@@ -109,6 +134,7 @@ if right[2] and right[3]
 end
 if signok = 0
   let minuv = 10000
+  let kicklpfmv = 1000
 end
 
 * Systematic offset: bisection on a fixed input, reading the third decision.
@@ -138,8 +164,8 @@ echo "comparator: offset between $&lo and $&hi V"
 
 * Delay and current: the clock runs at 50 kHz, so the input settles between decisions
 * while out holds. Decisions at 0.5, 20.5 and 40.5 us see -1, +1 and -1 mV.
-* The supply current is read late in each phase, after the input common mode has
-* recovered from the kick, because that recovery flows through the pair and the supply.
+* The supply current is read late in each phase. It is the preamplifier's, which runs
+* while the comparator is enabled.
 alterparam period = 20u
 alterparam width = 9.995u
 alterparam vfirst = -1m
@@ -172,18 +198,21 @@ let delayns = delay*1e9
 let iddna = idd*1e9
 let kickuv = kick*1e6
 let kickcmmv = kickcm*1e3
+let kicklpfmv = kicklpf*1e3
 if failed
   echo "comparator: a transient stopped early, figures are void"
   let signok = 0
   let offsetuv = 10000
   let minuv = 10000
+  let kicklpfmv = 1000
 end
 echo "cmp_offset_uv = $&offsetuv"
 echo "cmp_delay_ns = $&delayns"
 echo "cmp_min_uv = $&minuv"
-echo "cmp_idd_static_na = $&iddna"
+echo "cmp_idd_na = $&iddna"
 echo "cmp_kick_uv = $&kickuv"
 echo "cmp_kick_cm_mv = $&kickcmmv"
+echo "cmp_kick_lpf_mv = $&kicklpfmv"
 echo "cmp_sign_ok = $&signok"
 .endc
 

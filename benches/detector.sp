@@ -58,7 +58,7 @@ rt4n tap_s t4n 40k
 xdsel lpp lpn bpp bpn t4p t4n selq linp linn vdd 0 detsel
 xmix linp linn refp refn swap imix en mixp mixn vdd 0 mixer
 xlpf mixp mixn cmpp cmpn 0 lpf
-xcmp cmpp cmpn clk cmp vdd 0 comparator
+xcmp cmpp cmpn clk en cmp vdd 0 comparator
 xbcmp cmp_out cmp vddd 0 sg13g2_buf_1
 
 * wire load estimate

@@ -59,7 +59,7 @@ xdq iqdac iqdac 0 0 sg13_lv_nmos w=2u l=2u
 xdsel lpp lpn bpp bpn t4p t4n selq linp linn vdd 0 detsel
 xmix linp linn refp refn swapq imix en mixp mixn vdd 0 mixer
 xlpf mixp mixn cmpp cmpn 0 lpf
-xcmp cmpp cmpn clk cmp vdd 0 comparator
+xcmp cmpp cmpn clk en cmp vdd 0 comparator
 
 * wire load estimate
 cw_linp linp 0 10f

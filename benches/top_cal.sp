@@ -22,9 +22,11 @@ vrefn refn_s 0 sin({vdd/2+vrefofs} 50m 1meg {tref} 0 180)
 rrefp refp_s refp 1k
 rrefn refn_s refn 1k
 
-* input at VDD/2, then a 20 mV differential step for the ring-down
-vinp inp_s 0 pwl(0 {vdd/2} {tstep} {vdd/2} {tstep+5n} {vdd/2+10m})
-vinn inn_s 0 pwl(0 {vdd/2} {tstep} {vdd/2} {tstep+5n} {vdd/2-10m})
+* input at VDD/2, then a 20 mV differential pulse of 100 ns for the ring-down
+* A pulse leaves no DC on LP, whose DC gain is 1. The DC of a step would move the loop
+* transconductors off their operating point while the filter rings.
+vinp inp_s 0 pwl(0 {vdd/2} {tstep} {vdd/2} {tstep+5n} {vdd/2+10m} {tstep+100n} {vdd/2+10m} {tstep+105n} {vdd/2})
+vinn inn_s 0 pwl(0 {vdd/2} {tstep} {vdd/2} {tstep+5n} {vdd/2-10m} {tstep+100n} {vdd/2-10m} {tstep+105n} {vdd/2})
 rinp inp_s inp 1k
 rinn inn_s inn 1k
 
@@ -71,55 +73,68 @@ save vdd vddd vdd_s vddd_s cal_done a_f6 a_f5 a_f4 a_f3 a_f2 a_f1 a_f0 a_q5 a_q4
 + lpp lpn en a_sel_q a_swap xdut.lpfp xdut.lpfn cmp_out
 tran 5n 368u 0 20n
 
-* calibration time from enable
-meas tran t_en when v(en)=0.6 rise=1
-meas tran t_done when v(cal_done)=0.6 rise=1
-if t_done gt t_en
-  let t_cal_us = (t_done - t_en) * 1e6
-  let done = 1
+* report failing figures and no ring-down record if the transient stopped early
+let tend = time[length(time) - 1]
+if tend lt 367.9u
+  let tendus = tend*1e6
+  echo "top_cal: the transient stopped at $&tendus us"
+  echo "locked = 0"
+  echo "t_cal_us = 1e6"
+  echo "fcode_margin = -1"
 else
-  let t_cal_us = 1e6
-  let done = 0
+
+  * calibration time from enable
+  let t_en = 0
+  let t_done = 0
+  meas tran t_en when v(en)=0.6 rise=1
+  meas tran t_done when v(cal_done)=0.6 rise=1
+  if t_done gt t_en
+    let t_cal_us = (t_done - t_en) * 1e6
+    let done = 1
+  else
+    let t_cal_us = 1e6
+    let done = 0
+  end
+  echo "t_cal_us = $&t_cal_us"
+
+  * final codes
+  meas tran vddd_end find v(vddd_s) at=355u
+  let bitv = vddd_end / 2
+  meas tran vf6 find v(a_f6) at=355u
+  meas tran vf5 find v(a_f5) at=355u
+  meas tran vf4 find v(a_f4) at=355u
+  meas tran vf3 find v(a_f3) at=355u
+  meas tran vf2 find v(a_f2) at=355u
+  meas tran vf1 find v(a_f1) at=355u
+  meas tran vf0 find v(a_f0) at=355u
+  meas tran vq5 find v(a_q5) at=355u
+  meas tran vq4 find v(a_q4) at=355u
+  meas tran vq3 find v(a_q3) at=355u
+  meas tran vq2 find v(a_q2) at=355u
+  meas tran vq1 find v(a_q1) at=355u
+  meas tran vq0 find v(a_q0) at=355u
+  let fcode = 64*(vf6 gt bitv) + 32*(vf5 gt bitv) + 16*(vf4 gt bitv) + 8*(vf3 gt bitv) + 4*(vf2 gt bitv) + 2*(vf1 gt bitv) + (vf0 gt bitv)
+  let qcode = 32*(vq5 gt bitv) + 16*(vq4 gt bitv) + 8*(vq3 gt bitv) + 4*(vq2 gt bitv) + 2*(vq1 gt bitv) + (vq0 gt bitv)
+  echo "fcode = $&fcode"
+  echo "qcode = $&qcode"
+  let fcode_margin = fcode
+  if 127 - fcode lt fcode_margin
+    let fcode_margin = 127 - fcode
+  end
+  echo "fcode_margin = $&fcode_margin"
+  let locked = done * (fcode gt 0) * (fcode lt 127) * (qcode gt 0) * (qcode lt 63)
+  echo "locked = $&locked"
+
+  * supply current after calibration, both supplies
+  let isup = (vdd_s - vdd) / 1 + (vddd_s - vddd) / 1
+  meas tran iavg avg isup from=340u to=355u
+  let idd_ua = iavg * 1e6
+  echo "idd_ua = $&idd_ua"
+
+  * ring-down for the fit, on a uniform 5 ns grid
+  let vbp = v(bpp) - v(bpn)
+  linearize vbp
+  wrdata ringdown.txt vbp
 end
-echo "t_cal_us = $&t_cal_us"
-
-* final codes
-meas tran vddd_end find v(vddd_s) at=355u
-let bitv = vddd_end / 2
-meas tran vf6 find v(a_f6) at=355u
-meas tran vf5 find v(a_f5) at=355u
-meas tran vf4 find v(a_f4) at=355u
-meas tran vf3 find v(a_f3) at=355u
-meas tran vf2 find v(a_f2) at=355u
-meas tran vf1 find v(a_f1) at=355u
-meas tran vf0 find v(a_f0) at=355u
-meas tran vq5 find v(a_q5) at=355u
-meas tran vq4 find v(a_q4) at=355u
-meas tran vq3 find v(a_q3) at=355u
-meas tran vq2 find v(a_q2) at=355u
-meas tran vq1 find v(a_q1) at=355u
-meas tran vq0 find v(a_q0) at=355u
-let fcode = 64*(vf6 gt bitv) + 32*(vf5 gt bitv) + 16*(vf4 gt bitv) + 8*(vf3 gt bitv) + 4*(vf2 gt bitv) + 2*(vf1 gt bitv) + (vf0 gt bitv)
-let qcode = 32*(vq5 gt bitv) + 16*(vq4 gt bitv) + 8*(vq3 gt bitv) + 4*(vq2 gt bitv) + 2*(vq1 gt bitv) + (vq0 gt bitv)
-echo "fcode = $&fcode"
-echo "qcode = $&qcode"
-let fcode_margin = fcode
-if 127 - fcode lt fcode_margin
-  let fcode_margin = 127 - fcode
-end
-echo "fcode_margin = $&fcode_margin"
-let locked = done * (fcode gt 0) * (fcode lt 127) * (qcode gt 0) * (qcode lt 63)
-echo "locked = $&locked"
-
-* supply current after calibration, both supplies
-let isup = (vdd_s - vdd) / 1 + (vddd_s - vddd) / 1
-meas tran iavg avg isup from=340u to=355u
-let idd_ua = iavg * 1e6
-echo "idd_ua = $&idd_ua"
-
-* ring-down for the fit, on a uniform 5 ns grid
-let vbp = v(bpp) - v(bpn)
-linearize vbp
-wrdata ringdown.txt vbp
 .endc
 .end

@@ -1,9 +1,12 @@
 # Ring-down fit
 #
-# f0 and Q of a second-order bandpass from its step response. The ringing frequency f_d comes
-# from the zero crossings and the decay rate alpha from a straight-line fit of the log peak
-# heights, then f0 = sqrt(f_d^2 + (alpha/2pi)^2) and Q = pi f0 / alpha. Zero crossings alone
-# read f_d, which lies 0.78% below f0 at Q = 4.
+# f0 and Q of a second-order bandpass from its response to a short input pulse or a step. The
+# ringing frequency f_d comes from the zero crossings and the decay rate alpha from a straight-line
+# fit of the log peak heights, then f0 = sqrt(f_d^2 + (alpha/2pi)^2) and Q = pi f0 / alpha. Zero
+# crossings alone read f_d, which lies 0.78% below f0 at Q = 4.
+#
+# Use a pulse in the circuit. A step leaves its DC on the lowpass node, which moves the operating
+# point of the filter while it rings.
 
 namespace eval ringdown {
     variable pi [expr {acos(-1.0)}]
@@ -39,8 +42,10 @@ proc ringdown::read_wrdata {path} {
     return [list $times $values]
 }
 
-# fit a ring-down that starts at tstart; the baseline is the mean of the tbase seconds before it
-proc ringdown::fit {times values tstart {tbase 5e-6} {floor 0.02}} {
+# fit a ring-down after a pulse of the given width at tstart
+# The baseline is the mean of the tbase seconds before tstart, and the fit starts at the end of the
+# pulse, where the response is a free damped sine. A width of 0 fits a step response.
+proc ringdown::fit {times values tstart {width 0.0} {tbase 5e-6} {floor 0.02}} {
     variable pi
 
     # subtract the baseline
@@ -56,16 +61,19 @@ proc ringdown::fit {times values tstart {tbase 5e-6} {floor 0.02}} {
         error "ringdown: no samples before the step at $tstart"
     }
     set base [expr {$sum / $count}]
+    if {$width < 0.0} {
+        error "ringdown: negative pulse width $width"
+    }
     set ts {}
     set vs {}
     foreach t $times v $values {
-        if {$t > $tstart} {
+        if {$t > $tstart + $width} {
             lappend ts $t
             lappend vs [expr {$v - $base}]
         }
     }
     if {[llength $ts] < 10} {
-        error "ringdown: no samples after the step at $tstart"
+        error "ringdown: no samples after the pulse at $tstart"
     }
 
     # find zero crossings by linear interpolation
@@ -149,16 +157,20 @@ proc ringdown::fit {times values tstart {tbase 5e-6} {floor 0.02}} {
     return [dict create f0 $f0 q $q fd $fd alpha $alpha peaks [llength $used]]
 }
 
-# command line: ringdown.tcl FILE TSTART F_TARGET Q_TARGET
+# command line: ringdown.tcl FILE TSTART F_TARGET Q_TARGET ?WIDTH?
 if {[info exists argv0] && [file tail $argv0] eq "ringdown.tcl"} {
-    if {[llength $argv] != 4} {
-        puts stderr "usage: ringdown.tcl FILE TSTART F_TARGET Q_TARGET"
+    if {[llength $argv] < 4 || [llength $argv] > 5} {
+        puts stderr "usage: ringdown.tcl FILE TSTART F_TARGET Q_TARGET ?WIDTH?"
         exit 2
     }
-    lassign $argv path tstart ftarget qtarget
+    lassign $argv path tstart ftarget qtarget width
+    if {$width eq ""} {
+        set width 0.0
+    }
     if {[catch {
+        puts "ringdown: fitting $path from [expr {$tstart + $width}] s"
         lassign [ringdown::read_wrdata $path] times values
-        set result [ringdown::fit $times $values $tstart]
+        set result [ringdown::fit $times $values $tstart $width]
     } message]} {
         puts stderr $message
         exit 1

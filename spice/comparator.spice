@@ -1,30 +1,38 @@
 * Detector comparator
 
-.subckt comparator inp inn clk out vdd vss
+.subckt comparator inp inn clk en out vdd vss
 
-* clock inverter
+* clock and enable inverters
 xclkp clkb clk vdd vdd sg13_lv_pmos w=1u l=0.13u
 xclkn clkb clk vss vss sg13_lv_nmos w=0.5u l=0.13u
+xenp enb en vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xenn enb en vss vss sg13_lv_nmos w=0.5u l=0.13u
 
-* preamplifier tail
-* A narrow, long tail limits the evaluation current, so the input pair runs in weak
-* inversion and gives the most gain before the latch fires.
-xtail tail clkb vdd vdd sg13_lv_pmos w=1u l=1u
+* preamplifier tail, on while enabled
+* The preamplifier runs continuously and is never clocked, so its tail and its input
+* channels do not move at a strobe and no charge is kicked into the lowpass.
+xtail tail enb vdd vdd sg13_lv_pmos w=0.5u l=16u
 
 * input pair
 * PMOS, because the input sits at 0.2 to 0.45 V, too low for an NMOS pair at ss.
-xinp fp inp tail vdd sg13_lv_pmos w=48u l=2.5u ng=8 ; 120 um2 for 0.28 mV offset sigma
-xinn fn inn tail vdd sg13_lv_pmos w=48u l=2.5u ng=8
+xinp fp inp tail vdd sg13_lv_pmos w=16u l=1u
+xinn fn inn tail vdd sg13_lv_pmos w=16u l=1u
 
-* preamplifier reset
-xrstp fp clkb vss vss sg13_lv_nmos w=0.5u l=0.13u
-xrstn fn clkb vss vss sg13_lv_nmos w=0.5u l=0.13u
+* preamplifier loads
+* Diodes with a cross-coupled pair of 0.8 of their width give a gain near 10 and hold fp
+* and fn one NMOS threshold up, where the latch inputs conduct. With half the width the
+* gain was 3.5, and state left in the latch decided 20 uV inputs wrongly at slow_cold.
+* The 20% left to the diodes is far more than the mismatch of the loads, so the
+* preamplifier itself never latches.
+xldp fp fp vss vss sg13_lv_nmos w=1u l=8u
+xldn fn fn vss vss sg13_lv_nmos w=1u l=8u
+xlxp fp fn vss vss sg13_lv_nmos w=0.8u l=8u
+xlxn fn fp vss vss sg13_lv_nmos w=0.8u l=8u
 
 * latch
-* An NMOS StrongARM driven by the preamplifier. It fires once fp or fn reaches an NMOS
-* threshold, well below the tail, so the input pair is still saturated and at full gain.
-* Both preamplifier outputs end at vdd, which leaves no decision charge on the input pair.
-xlina ma fp foot vss sg13_lv_nmos w=8u l=2u ; 16 um2, offset divided by the preamplifier gain
+* An NMOS StrongARM driven by the preamplifier, whose low output impedance absorbs the
+* latch kick before it reaches the pair.
+xlina ma fp foot vss sg13_lv_nmos w=8u l=2u
 xlinb mb fn foot vss sg13_lv_nmos w=8u l=2u
 xlatna la lb ma vss sg13_lv_nmos w=2u l=0.5u
 xlatnb lb la mb vss sg13_lv_nmos w=2u l=0.5u
@@ -66,6 +74,7 @@ xoutn out latchqb vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * wire load estimate
 cw_clkb clkb vss 2f
+cw_enb enb vss 2f
 cw_tail tail vss 2f
 cw_fp fp vss 2f
 cw_fn fn vss 2f

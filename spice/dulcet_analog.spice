@@ -49,7 +49,7 @@ xdiv refp refn cal_en thp thn t1p t1n t2p t2n t4p t4n vdd vss refdiv
 xdsel lpp lpn bpp bpn t4p t4n sel_q linp linn vdd vss detsel
 xmix linp linn refp refn swap imix cal_en mixp mixn vdd vss mixer
 xlpf mixp mixn lpfp lpfn vss lpf
-xcmp lpfp lpfn cmp_clk cmp vdd vss comparator
+xcmp lpfp lpfn cmp_clk cal_en cmp vdd vss comparator
 
 * supply decoupling
 * The comparator draws its supply in ns pulses at every strobe, and without local charge the

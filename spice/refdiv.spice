@@ -93,4 +93,13 @@ xr78 n78 n77 vss rppd w=1u l=9.6u
 xr79 n79 n78 vss rppd w=1u l=9.6u
 xr80 top n79 vss rppd w=1u l=9.6u
 
+* power-down clamp on the centre
+* A disabled ladder floats, held only by leakage, and one whole-circuit mismatch run
+* stopped on a ladder node 0.46 us after power-down. The centre is pulled to vss while
+* disabled. Its switch sits at the common mode, so it adds no differential load.
+xenp enb en vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xenn enb en vss vss sg13_lv_nmos w=0.5u l=0.13u
+xclamp n40 enb vss vss sg13_lv_nmos w=0.5u l=0.13u
+cw_enb enb vss 2f
+
 .ends refdiv

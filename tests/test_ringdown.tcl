@@ -37,6 +37,28 @@ proc synthetic {f0 q amplitude offset tstart {tend 20e-6}} {
     return [list $times $values]
 }
 
+# build the response to a rectangular pulse as the difference of two step responses
+proc synthetic_pulse {f0 q amplitude offset tstart width {tend 20e-6} {grid 5e-9}} {
+    global pi
+    set alpha [expr {$pi * $f0 / $q}]
+    set wd [expr {sqrt((2.0 * $pi * $f0) ** 2 - $alpha ** 2)}]
+    set times {}
+    set values {}
+    for {set i 0} {$i * $grid <= $tend} {incr i} {
+        set t [expr {$i * $grid}]
+        set v $offset
+        foreach edge [list $tstart [expr {$tstart + $width}]] sign {1.0 -1.0} {
+            if {$t > $edge} {
+                set tau [expr {$t - $edge}]
+                set v [expr {$v + $sign * $amplitude * exp(-$alpha * $tau) * sin($wd * $tau)}]
+            }
+        }
+        lappend times $t
+        lappend values $v
+    }
+    return [list $times $values]
+}
+
 # known answers, with f0 and Q unequal in both orders
 foreach {f0 q} {1.0e6 4.0  0.8e6 8.0  1.25e6 2.0  1.25e6 9.0  0.7e6 1.6} {
     puts "fitting f0 = $f0, Q = $q"
@@ -47,6 +69,21 @@ foreach {f0 q} {1.0e6 4.0  0.8e6 8.0  1.25e6 2.0  1.25e6 9.0  0.7e6 1.6} {
     check "f0 of $f0/$q within 0.1%" {abs($f_fit - $f0) / $f0 < 1e-3}
     check "Q of $f0/$q within 1%" {abs($q_fit - $q) / $q < 1e-2}
 }
+
+# known answers after a 100 ns pulse, both signs
+foreach {f0 q amplitude} {1.0e6 4.0 0.02  0.8e6 8.0 -0.02  1.25e6 2.0 0.02  0.7e6 9.0 -0.02} {
+    puts "fitting a pulse response, f0 = $f0, Q = $q"
+    lassign [synthetic_pulse $f0 $q $amplitude 1e-3 5e-6 100e-9] times values
+    set result [ringdown::fit $times $values 5e-6 100e-9]
+    set f_fit [dict get $result f0]
+    set q_fit [dict get $result q]
+    check "pulse f0 of $f0/$q within 0.1%" {abs($f_fit - $f0) / $f0 < 1e-3}
+    check "pulse Q of $f0/$q within 1%" {abs($q_fit - $q) / $q < 1e-2}
+}
+
+# a negative pulse width is refused
+lassign [synthetic_pulse 1.0e6 4.0 0.02 0.0 5e-6 100e-9] times values
+check "negative pulse width fails" {[catch {ringdown::fit $times $values 5e-6 -100e-9}]}
 
 # the damped frequency alone would miss f0 by 3.2% at Q = 2
 lassign [synthetic 1.0e6 2.0 0.02 0.0 5e-6] times values
@@ -91,6 +128,20 @@ regexp {q_err_pct = ([0-9.]+)} $output -> q_err
 check "command line f0 error is 3%" {abs($f_err - 3.0) < 0.1}
 check "command line Q error is 10%" {abs($q_err - 10.0) < 0.5}
 check "command line fails on a missing file" {[catch {exec tclsh [file join [file dirname [info script]] .. scripts ringdown.tcl] [file join $directory none.txt] 5e-6 1e6 4}]}
+
+# the stored pulse record: f0 = 1.034 MHz and Q = 3.7 after a 100 ns pulse at 5 us, with 1.5 mV
+# of baseline, on a 10 ns grid
+puts "fitting the stored pulse record"
+set stored [file join [file dirname [info script]] cases ringdown_pulse.txt]
+set output [exec tclsh [file join [file dirname [info script]] .. scripts ringdown.tcl] $stored 5e-6 1e6 4 100e-9]
+set f_stored 0
+set q_stored 0
+regexp {f0_mhz = ([0-9.]+)} $output -> f_stored
+regexp {q = ([0-9.]+)} $output -> q_stored
+check "stored pulse f0 is 1.034 MHz within 0.1%" {abs($f_stored - 1.034) / 1.034 < 1e-3}
+check "stored pulse Q is 3.7 within 1%" {abs($q_stored - 3.7) / 3.7 < 1e-2}
+check "command line fails on a garbled width" {[catch {exec tclsh [file join [file dirname [info script]] .. scripts ringdown.tcl] $stored 5e-6 1e6 4 100ns}]}
+check "command line fails on a pulse past the record" {[catch {exec tclsh [file join [file dirname [info script]] .. scripts ringdown.tcl] $stored 5e-6 1e6 4 1e-3}]}
 
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]
