@@ -121,3 +121,51 @@ it. Where that test or run is not built yet, the row says so, and the gap stands
      - Q error budgeted at Qt = 8 on its own, needing a residual f0 error below 1.5%.
      - Project row ``q_error_qt8`` (6.2% at slow_cold). The model run at Qt = 8 with the detector offset at both
        signs is not built.
+   * - R17
+     - The drawn core could not be extracted under the names that the benches use, because ``biquad_net`` has 25
+       ports with split drive and load sides and ``biquad_core`` 15.
+     - serious
+     - ``layout/biquad_core.tcl`` draws both cells. ``biquad_net`` ends each drive and load pair in facing stubs,
+       and ``biquad_core`` places it and bridges the eight gaps on the same metal.
+     - ``signoff/dulcet_core.toml`` (kind analog): DRC and LVS of ``ota_cell``, ``biquad_net`` and
+       ``biquad_core``. The layout keys of both cells in ``signoff/dulcet.toml`` make ``ota_loop`` simulate the
+       extraction of ``biquad_net``, and the core rows and ``top_cal`` that of ``biquad_core``.
+   * - R18
+     - A detector offset put at the linear pair barely moves the model's f0.
+     - serious
+     - The model adds the offset after the quad, at both signs.
+     - ``model.f0_err_pct`` (locked row ``f0_error_model``). The model is not built.
+   * - R19
+     - Fitting C from the core's response makes the agreement row circular.
+     - serious
+     - C is built from its parts, and the core's AC run is only the comparison.
+     - ``model.agreement_pct`` (locked row ``model_agreement``) and a circuit fault aimed at a model figure. Not
+       built.
+   * - R20
+     - The CI budget did not hold, and the f0-shift samples measured nothing.
+     - serious
+     - ``top_cal`` rows first, the frequency DAC match from operating points (``dac_match``), the core samples on
+       Q at code 63 (``core_q63``), and three whole-circuit samples.
+     - The time of each CI run, recorded with each landing. Project rows ``fdac_match`` (20 samples),
+       ``q_range_high_mismatch`` (10 samples) and ``function_mismatch``, ``f0_error_mismatch`` and
+       ``q_error_mismatch`` (3 samples).
+   * - R21
+     - The logic bench at tt cannot get slow and fast parameters.
+     - moderate
+     - Three parameter sets typed into the test.
+     - ``logic.failures`` (locked row ``logic_bench``). Not built.
+   * - R22
+     - The ring-down step leaves 20 mV of DC on LP and reads f0 at a shifted operating point.
+     - serious
+     - ``top_cal`` fits the ring-down after a 100 ns pulse of 20 mV, which leaves no DC. ``scripts/ringdown.tcl``
+       starts the fit at the end of the pulse.
+     - ``tests/test_ringdown.tcl`` (pulse records of known f0 and Q at both signs, and a stored record in
+       ``tests/cases/``). ``core_dc`` prints the worst f0 move per 10 mV of input DC over 5 mismatch samples
+       (project row ``dc_sensitivity``, at most 1%).
+   * - R23
+     - Each comparator strobe kicks the lowpass outputs by 0.3 V.
+     - serious
+     - The preamplifier runs continuously while the detector is enabled, so no tail node swings at a strobe, and
+       the divider is clamped when it is off.
+     - ``comparator.cmp_kick_lpf_mv`` with the comparator loaded by the mixer load and the real lowpass (project
+       row ``comparator_kick``, at most 10 mV), and the whole-circuit rows over three mismatch samples.

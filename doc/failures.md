@@ -141,3 +141,67 @@ Fix: every device on iref in the OTA at L = 4 um, the reference diode at 4/4 um,
 and the area grows four times. Q at code 63 now spans 10.41 to 11.28 (sigma 0.31). Scaling only the diode's
 width, or only the diode and the tails, left the other iref mirrors at another current and the operating point
 of the core failed at every corner.
+
+## Ring-down read at a shifted operating point
+`top_cal` fitted the ring-down after a 20 mV input step. LP's DC gain is g0/g1 = 1, so the step left 20 mV of DC
+on LP and compressed g1 while the filter rang, which read f0 low by 1.7% at tt and by 6.5% in one mismatch sample.
+Fix: a 100 ns pulse of 20 mV, which leaves no DC, and a fit that starts at the end of the pulse.
+
+## Comparator strobe kicked the lowpass by 0.3 V
+The preamplifier's tail was switched, so the channels of its 120 um2 PMOS pair formed and vanished at each strobe
+and moved the 0.53 pF lowpass outputs by 0.3 V. A held-out mismatch run stopped on such an edge.
+Fix: a preamplifier that runs whenever the detector is enabled (a long PMOS tail, a 16/1 um pair, diode loads
+with a cross-coupled pair) in front of the same StrongARM. `comparator` with the real lowpass now gives at most
+2.8 mV of kick. A first cut with the cross-coupled pair at half the diode width had a gain of 3.5, and state left
+in the latch decided 20 uV inputs wrongly at slow_cold. At 0.8 of the width it resolves them.
+
+## Whole-circuit abort after power-down
+One mismatch sample of `top_cal` stopped with a vanishing time step at 324.957 us, at a node of the reference
+divider, 0.46 us after the detector and divider were powered down. With both end switches off, the ladder
+floated and was held only by leakage.
+Fix: the centre of the ladder is clamped to VSS while the divider is disabled. The same draw then calibrated.
+A 17 us bench of the same draw had not aborted before the fix, so the cause is likely but not proven.
+
+## Common-mode loop at X short at fast_hot
+`ota_loop` gave 37.5 degrees at X at fast_hot, and the outputs of the core sat 46 mV above VCM at slow_cold and
+27 mV below it at fast_hot. The steering diode of the common-mode loop (0.5/5 um) made a gate pole near 8 MHz,
+and its length differed from that of the 1/1 um sinks, so the mirror ratio ran from 2.6 to 4.4 over the
+corners and unbalanced the amplifier by a different amount at each.
+Fix: a 1:2 steering mirror of one length, a common-mode amplifier tail of 2.75 units and 26 kOhm of
+degeneration. The margin is now 67 to 68 degrees at the three corners and the outputs sit within 7.5 mV of VCM
+at the calibrated codes. A first cut with 65 kOhm of degeneration starved the amplifier at gB's tail at Q code
+63 and moved X up by about 50 mV.
+
+## Q high at slow_cold
+The whole circuit calibrated Q 11% high at slow_cold. An AC run of the analog side in the Q-search state put the
+zero of the in-phase product at Q code 18.4, where the calibration picked 22. BP sat 46 mV above the tap T4+, so
+46 mV of DC reached the mixer pair.
+Fix: the common-mode fix above. The Q code is now 17 at slow_cold and Q lands 4.0% low.
+
+## Frequency code 2 at the slow-device, fast-passive crossing
+The whole circuit locked at frequency code 2 at ss, 1.08 V, 0 C with fast passives. The rhigh gate resistor of
+the bias reference spreads by 25% between its corners, and its compensation of temperature and threshold only
+works when the passives move with the devices.
+Fix: an rppd gate resistor, and both resistors about 20% larger. The whole circuit now locks between codes 13 and
+103 over the corners and crossings run.
+
+## Q at code 63 low at fast_hot
+After the bias change, Q at Q code 63 was 9.86 at fast_hot, because the Q DAC current fell 18% when hot.
+Fix: half of the Q DAC current comes from a quarter-size replica of the bias branch whose current rises with
+temperature. A full-size replica loaded the follower loop and made start-up ring (12.6 us at slow_cold), and
+splitting the cascode of the branch between two diodes made the bias oscillate.
+
+## Core layout
+The first drawn core failed LVS for lack of resistors, because Magic's GDS of IHP has no EXTBlock marker.
+`layout/extblock.py` adds it. A resistor chain once joined the second half of a degeneration resistor at the wrong
+end and shorted it. LVS still matched, because it does not compare resistor lengths, so the lengths were read
+from the extracted netlist. Long port tracks with the two sides of a node next to each other gave 377 fF between
+BP+ and BP-, and adjacent top-metal lines in the array put about 6% of Q on the coupling between BP and LP. The
+ports now sit next to their devices with bias nets between the sides, and empty slots separate BP from LP.
+
+## Core wiring raises Q at the top codes
+On the extraction of the first drawn core, the fold nodes of every OTA carried about 30 fF of wiring, X about
+150 fF a side and BP about 355 fF. The excess phase of the fold nodes raised Q at Q code 63 from 10.9 to 13.8,
+and the Q line deviation at tt went from 8.6% to 38%. Separated port tracks, direct rail ties and a shorter array
+bus cut BP to 275 fF, LP to 164 fF and X to 127 fF a side. The fold nodes are unchanged, because their wiring lies
+inside the OTA's own two-row layout, and only a redrawn OTA with stacked multi-finger devices can shorten it.
