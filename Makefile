@@ -27,8 +27,11 @@ unit: logic
 	iverilog -g2012 -o build/logic/tb.vvp rtl/dulcet_cal.sv tests/tb_dulcet_cal.sv
 	vvp -n build/logic/tb.vvp
 
-test: unit
-	signoff run signoff/dulcet.toml; status=$$?; \
+# The drawn core is built first, because both configurations simulate its extraction.
+test: unit layout
+	status=0; \
+	signoff run signoff/dulcet.toml || status=1; \
+	signoff run signoff/dulcet_core.toml || status=1; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 demo: logic

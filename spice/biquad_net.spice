@@ -41,13 +41,6 @@ xcln2 lpn vss cap_cmim w=25.82u l=25.82u
 xcln3 lpn vss cap_cmim w=25.82u l=25.82u
 xcln4 lpn vss cap_cmim w=25.82u l=25.82u
 
-* wire load estimate
-cw_bpp bpp vss 10f
-cw_bpn bpn vss 10f
-cw_lpp lpp vss 10f
-cw_lpn lpn vss 10f
-cw_xp xp vss 2f
-cw_xn xn vss 2f
 
 * common-mode and follower compensation at X
 * X carries only the transconductor terminals, so its common-mode loops would
