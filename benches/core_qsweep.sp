@@ -6,6 +6,10 @@ biquad core Q sweep at the fcode that tunes f0 to 1 MHz
 * default solver failed at Q code 63 at tt.
 .option klu gminsteps=1
 
+* start the operating point with the signal nodes at mid supply
+* On the extraction, gmin and source stepping failed at some Q codes at slow_cold without it.
+.nodeset v(bpp)={vdd/2} v(bpn)={vdd/2} v(lpp)={vdd/2} v(lpn)={vdd/2}
+
 * supplies, codes, bias and converters
 .include benches/core_common.inc
 

@@ -42,7 +42,16 @@ xqdac q5 q4 q3 q2 q1 q0 iqdac igq igb vdd vss qdac
 
 * signal path
 xinsel inp inn thp thn t1p t1n t2p t2n sin sh s1 s2 finp finn vdd vss insel
-xcore finp finn bpp bpn lpp lpn if0 if1 if2 ifa igq igb vcm vdd vss biquad_core
+* The core is held as its schematic here, because a whole-circuit run on its extraction
+* takes about an hour. The wire loads are those of the extraction, a side.
+xcore finp finn bpp bpn bpp bpn lpp lpn lpp lpn xp xn xp xn xp xn
++ if0 if1 if2 ifa igq igb vcm vdd vss biquad_net
+cw_bpp bpp vss 275f
+cw_bpn bpn vss 277f
+cw_lpp lpp vss 164f
+cw_lpn lpn vss 165f
+cw_xp xp vss 125f
+cw_xn xn vss 129f
 
 * detector
 xdiv refp refn cal_en thp thn t1p t1n t2p t2n t4p t4n vdd vss refdiv

@@ -7,10 +7,11 @@ Q is set by the ratio of the gB and gq tails alone, because gA takes its tail fr
 other loop transconductors (the technique of *gm-C filter for communications applications with adaptive tuning
 of the quality factor Q independent of the centre-frequency tuning*, section III).
 
-The design is in progress. Every analog block exists as transistors, and the whole circuit calibrates on
-transistors at the three corners with the logic running in Icarus. The real-number model, the logic's bench around
-the model, the logic flow, the layout and the datasheet are not built yet. Every unmet row and every missing part
-is listed in `signoff/pending`.
+The design is in progress. Every analog block exists as transistors, the whole circuit calibrates on
+transistors at the three corners with the logic running in Icarus, and the biquad core is drawn
+(`layout/biquad_core.tcl`, picture in `doc/biquad_core.png`) with zero DRC errors and an LVS match. The
+real-number model, the logic's bench around the model, the logic flow and the datasheet are not built yet.
+Every unmet row and every missing part is listed in `signoff/pending`.
 
 ## Block diagram
 
@@ -45,7 +46,7 @@ w0 = g/C and Q = gB/gq. The frequency DAC moves only the four loop tails and the
 | detsel | `spice/detsel.spice` | transmission gates feeding the mixer pair with LP, or with BP+ against T4+, and replica loads that keep BP, LP and the tap equally loaded in both states |
 | mixer | `spice/mixer.spice` | folded subthreshold Gilbert cell, NMOS pair into a PMOS quad driven by the reference, with switches that swap REFP and REFN at the quad, 2 MOhm rppd loads |
 | lpf | `spice/lpf.spice` | second RC section of 2 MOhm rppd and cap_cmim |
-| comparator | `spice/comparator.spice` | clocked PMOS preamplifier, NMOS StrongARM latch and SR latch, no static current |
+| comparator | `spice/comparator.spice` | PMOS preamplifier with diode and cross-coupled loads that runs while the detector is enabled, NMOS StrongARM latch and SR latch, no current when disabled |
 | dulcet_analog | `spice/dulcet_analog.spice` | all of the above, kit buffers from the logic, the gated comparator clock, and supply decoupling |
 | dulcet_cal | `rtl/dulcet_cal.sv` | calibration state machine, with `rtl/dulcet_cal_cosim.sv` as its packed wrapper for d_cosim |
 
