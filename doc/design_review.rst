@@ -34,8 +34,9 @@ it. Where that test or run is not built yet, the row says so, and the gap stands
      - Nominal tail sized with all node capacitance, and a bias reference whose current falls with temperature and
        threshold (see ``doc/failures.md``), because the constant-gm reference alone spread f0 beyond the DAC range.
      - Project row ``fcode_margin`` on ``top_cal.fcode_margin`` (at least 8) at every corner. The calibrated codes
-       are 53 at tt, 112 at slow_cold and 23 at fast_hot (``top_cal``, schematic, one run a corner). ``core_qsweep``
-       finds 48, 105 and 19.
+       are 79 at tt, 119 at slow_cold and 64 at fast_hot (``top_cal``, schematic core with the extraction's wire
+       loads, one run a corner), so slow_cold sits exactly 8 codes from the end. ``core_qsweep`` on the extracted
+       core finds 75, 113 and 58.
    * - R4
      - BP carries three common-mode loops and X two, so a loop tuned on one OTA rings in the core.
      - serious
@@ -54,21 +55,21 @@ it. Where that test or run is not built yet, the row says so, and the gap stands
      - moderate
      - Fit of the decay rate, f0 = sqrt(f_d^2 + (alpha/2 pi)^2) and Q = pi f0 / alpha.
      - ``scripts/ringdown.tcl`` in ``top_cal``, tested on synthetic ring-downs by ``tests/test_ringdown.tcl``. At tt
-       the whole circuit calibrates to 0.9909 MHz and Q = 3.89 (``top_cal``, schematic).
+       the whole circuit calibrates to 1.0049 MHz and Q = 4.00 (``top_cal``, schematic core).
    * - R7
      - DC at the linear pair leaks through the quad as a 1 MHz term sampled at a fixed phase.
      - moderate
      - Two Q passes whose mean cancels the leak, as revised by R12 and R14.
      - ``detector_qpass`` runs both Q passes with 10 mV of DC at BP+ (project row ``qpass_dc_leak``), and the logic
        test checks the mean of the passes. ``top_cal`` at tt with the reference common mode 10 mV above VDD/2, run
-       once outside CI at two clock-to-reference phases, gave the codes of the plain run (53, 18), f0 = 0.99096 MHz
+       once outside CI on an earlier revision with the step stimulus at two clock-to-reference phases, gave the codes of the plain run (53, 18), f0 = 0.99096 MHz
        at both phases and Q = 3.887 and 3.885, against 0.99094 MHz and 3.887.
    * - R8
      - The residual f0 error enters Q as (2 Q delta)^2.
      - moderate
      - Q budget of 3.7% for it, detector target 0.3 mV.
-     - ``top_cal.q_err_pct`` (locked rows ``q_error`` and ``q_error_stretch``): 2.8% at tt, 11.0% at slow_cold and
-       2.2% at fast_hot (``top_cal``, schematic). The stretch limit of 8% is missed at slow_cold.
+     - ``top_cal.q_err_pct`` (locked rows ``q_error`` and ``q_error_stretch``): 0.08% at tt, 0.003% at slow_cold
+       and 0.33% at fast_hot (``top_cal``, schematic core), and at most 2.8% over three mismatch samples at tt.
    * - R9
      - The detector offset was referred at the wrong amplitude and Q.
      - moderate
@@ -100,7 +101,7 @@ it. Where that test or run is not built yet, the row says so, and the gap stands
      - serious
      - The Q search feeds the filter from the tap that puts 40 mVpp at BP at the target (T-half for Qt = 8, T1 for 4,
        T2 for 2), and the linear pair compares BP+ with T4+.
-     - Project row ``q_error_qt8``: whole-circuit calibration at Qt = 8 at slow_cold gives Q = 8.50 (6.2%). At Qt = 2
+     - Project row ``q_error_qt8``: whole-circuit calibration at Qt = 8 at slow_cold gives Q = 8.09 (1.2%). At Qt = 2
        at fast_hot, run once, it gives Q = 1.90 (5.1%) and f0 1.6% high (``top_cal`` with qtarget 2, schematic).
    * - R14
      - With the selector swap, the linear pair's own offset leak survives the falling-edge pass.
@@ -119,7 +120,7 @@ it. Where that test or run is not built yet, the row says so, and the gap stands
      - At Qt = 8 the residual f0 error pushes Q out of 15%.
      - serious
      - Q error budgeted at Qt = 8 on its own, needing a residual f0 error below 1.5%.
-     - Project row ``q_error_qt8`` (6.2% at slow_cold). The model run at Qt = 8 with the detector offset at both
+     - Project row ``q_error_qt8`` (1.2% at slow_cold). The model run at Qt = 8 with the detector offset at both
        signs is not built.
    * - R17
      - The drawn core could not be extracted under the names that the benches use, because ``biquad_net`` has 25

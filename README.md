@@ -73,50 +73,66 @@ its last value. QT selects Qt: 00 gives 2, 01 gives 4, 10 gives 8 and 11 gives 4
 
 ## Results so far
 
-Every figure is from the schematic with estimated wire loads, from the bench named, in the whole `signoff run`
-that `.ci/run` made on a clean clone of this revision. None is from an extracted layout or the model. The whole-circuit figures come from `top_cal`, which
-runs every analog block on transistors and the logic in Icarus through calibration and then fits the ring-down of
-BP after a 20 mV input step.
+Every figure below comes from one whole `signoff run` that `.ci/run` made on a clean clone of this revision. The
+core benches (`core_qsweep`, `core_hd3`, `core_noise`, `core_q63`, `core_dc`) simulate the extraction of the drawn
+`biquad_core`. `top_cal` and `ota_loop` hold the schematic `biquad_net` with the wire loads of the extraction on
+BP, LP and X, because a whole-circuit run on the extraction takes about an hour. Every other block is a schematic
+with estimated wire loads. Nothing comes from the model. `top_cal` runs every analog block on transistors and the
+logic in Icarus through calibration, then fits the ring-down of BP after a 100 ns input pulse of 20 mV.
 
-| Figure | Limit | tt | slow_cold | fast_hot | Bench |
-|---|---|---|---|---|---|
-| Calibrated f0 | within 4% of 1 MHz | 0.9909 MHz | 0.9932 MHz | 0.9907 MHz | `top_cal` |
-| Calibrated Q, Qt = 4 | within 15% of 4 | 3.887 | 4.439 | 3.912 | `top_cal` |
-| Calibrated Q, Qt = 8 | within 15% of 8 | | 8.497 | | `top_cal`, qtarget 8 |
-| Frequency and Q codes after calibration | | 53, 18 | 112, 22 | 23, 19 | `top_cal` |
-| Time from enable to CAL_DONE | 350 us | 320.5 us | 320.5 us | 320.5 us | `top_cal` |
-| Supply current after calibration (VDD and VDDD) | 50 uA at tt | 40.4 uA | 42.3 uA | 44.3 uA | `top_cal` |
-| Detector offset referred to f0, worst of 20 mismatch samples | 1.5% | 0.46% | | | `detector` |
-| Move of the two-pass Q result with 10 mV of DC at the pair, worst of 20 samples | 1% of Qt | 0.34% | | | `detector_qpass` |
-| f0 change between the Q codes for Q = 2 and Q = 8 | 3% | 1.78% | 1.72% | 1.80% | `core_qsweep` |
-| Q at Q code 0 | at most 1.5 | 1.38 | 1.35 | 1.38 | `core_qsweep` |
-| Q at Q code 63 | at least 10 | 10.76 | 10.67 | 10.19 | `core_qsweep` |
-| Worst deviation of Q from the line 1.5 to 10 | 10% | 8.1% | 9.9% | 7.8% | `core_qsweep` |
-| Frequency code for f0 = 1 MHz, core alone | 8 to 119 | 48 | 105 | 19 | `core_qsweep` |
-| HD3 at 80 mVpp differential at BP, Q code 18 | -40 dBc | -49.8 dBc | -48.7 dBc | -52.0 dBc | `core_hd3` |
-| Output noise, 10 kHz to 10 MHz, Q code 18 | 400 uVrms | 294 uVrms | 284 uVrms | 321 uVrms | `core_noise` |
-| OTA output loss on BP and LP at 1 MHz | 1% of g | 0.55% | 0.54% | 0.64% | `ota_ac` |
-| Common-mode loop margin, worst of BP, LP, X | at least 45 deg | 47.0 deg | 56.2 deg | 37.5 deg | `ota_loop` |
-| Margin of gB tied as a resistor at X | at least 60 deg | 63.7 deg | 63.7 deg | 64.5 deg | `ota_loop` |
-| Bias start-up after enable or supply ramp | 10 us | 6.7 us | 8.6 us | 3.6 us | `bias_start` |
-| Frequency DAC DNL | 0.5 LSB | 0.017 LSB | 0.016 LSB | 0.020 LSB | `dac` |
-| Divider tap error | 0.5% | 0.05% | 0.19% | 0.03% | `selectors` |
-| Input selector on-resistance at VCM | 20 kOhm | 1.1 kOhm | 9.0 kOhm | 0.4 kOhm | `selectors` |
+| Figure | Limit | tt | slow_cold | fast_hot | Source | Bench |
+|---|---|---|---|---|---|---|
+| Calibrated f0 | within 4% of 1 MHz | 1.0049 MHz | 1.0080 MHz | 1.0139 MHz | schematic | `top_cal` |
+| Calibrated Q, Qt = 4 | within 15% of 4 | 3.997 | 4.000 | 3.987 | schematic | `top_cal` |
+| Calibrated Q, Qt = 8 | within 15% of 8 | | 8.093 | | schematic | `top_cal`, qtarget 8 |
+| Frequency and Q codes after calibration | 8 to 119 for f | 79, 18 | 119, 18 | 64, 19 | schematic | `top_cal` |
+| Time from enable to CAL_DONE | 350 us | 320.5 us | 320.5 us | 320.5 us | schematic | `top_cal` |
+| Supply current after calibration (VDD and VDDD) | 50 uA at tt | 45.0 uA | 48.1 uA | 49.0 uA | schematic | `top_cal` |
+| f0 and Q error, worst of 3 mismatch samples at tt | 4% and 15% | 1.38%, 2.76% | | | schematic | `top_cal` |
+| Detector offset referred to f0, worst of 20 mismatch samples | 1.5% | 0.72% | | | schematic | `detector` |
+| Move of the two-pass Q result with 10 mV of DC at the pair, worst of 20 samples | 1% of Qt | 0.33% | | | schematic | `detector_qpass` |
+| f0 change between the Q codes for Q = 2 and Q = 8 | 3% | 2.94% | 2.72% | 2.94% | extracted | `core_qsweep` |
+| Q at Q code 0 | at most 1.5 | 1.46 | 1.43 | 1.48 | extracted | `core_qsweep` |
+| Q at Q code 63 | at least 10 | 14.25 | 13.08 | 14.05 | extracted | `core_qsweep` |
+| Q at Q code 63, worst of 10 mismatch samples | at least 10 | 13.90 | | | extracted | `core_q63` |
+| Worst deviation of Q from the line 1.5 to 10 | 10% | 42.5% | 30.8% | 40.5% | extracted | `core_qsweep` |
+| f0 move per 10 mV of input DC, worst of 5 mismatch samples | 1% | 3.26% | | | extracted | `core_dc` |
+| Frequency code for f0 = 1 MHz, core alone | | 75 | 113 | 58 | extracted | `core_qsweep` |
+| HD3 at 80 mVpp differential at BP, Q code 18 | -40 dBc | -50.4 dBc | -50.9 dBc | -52.2 dBc | extracted | `core_hd3` |
+| Output noise, 10 kHz to 10 MHz, Q code 18 | 400 uVrms | 308 uVrms | 297 uVrms | 334 uVrms | extracted | `core_noise` |
+| OTA output loss on BP and LP at 1 MHz | 1% of g | 0.56% | 0.67% | 0.55% | schematic | `ota_ac` |
+| Common-mode loop margin, worst of BP, LP, X | at least 45 deg | 75.8 deg | 74.9 deg | 75.6 deg | schematic | `ota_loop` |
+| Margin of gB tied as a resistor at X | at least 60 deg | 68.8 deg | 68.7 deg | 68.5 deg | schematic | `ota_loop` |
+| Worst output common mode against VCM in the core | | 27.3 mV | 25.4 mV | 33.7 mV | schematic | `ota_loop` |
+| Bias start-up after enable or supply ramp | 10 us | 7.6 us | 9.7 us | 3.6 us | schematic | `bias_start` |
+| Spread of the four frequency DAC outputs, worst of 20 samples | 1% | 0.61% | | | schematic | `dac_match` |
+| Comparator kick on the lowpass outputs | 10 mV | 1.97 mV | 1.46 mV | 2.65 mV | schematic | `comparator` |
 
-The common-mode loop margin at X is short at fast_hot, and it stands in `signoff/pending`. The Q error at
-slow_cold (11%) misses the stretch goal of 8%. The supply current misses the stretch goal of 30 uA, because the
-gB OTA carries Q times the gq tail. The noise figure is an estimate from .noise on the core alone.
+The Q line deviation and the DC sensitivity miss on the extracted core and stand in `signoff/pending`. About 30 fF
+of wiring on the fold nodes of each drawn OTA adds excess phase, which raises Q at the top Q codes (Q at code 63
+is 10.8 on the schematic and 14.3 on the extraction at tt). The calibration measures Q and is not disturbed by
+this, but the Q code no longer follows a straight line. On the schematic the deviation is 5.5 to 8.0%.
 
-Three runs outside CI, on the schematic, are recorded here. `top_cal` at fast_hot with Qt = 2 calibrated to
-Q = 1.898 (5.1% low) and f0 1.6% high (`signoff sim signoff/dulcet.toml top_cal --corner fast_hot --at
-qtarget=2`). `top_cal` at tt with the reference common mode 10 mV above VDD/2 (`--at vrefofs=0.01`) gave the same
-codes (53, 18), f0 = 0.99096 MHz and Q = 3.887, and with the reference also delayed by a quarter period
-(`--at vrefofs=0.01 --at tref=0.25e-6`) it gave f0 = 0.99096 MHz and Q = 3.885.
+Several figures sit within 5% of their limit. The f0 shift between Q = 2 and Q = 8 (2.94% of 3%) comes from the
+127 fF of wiring a side at X, which a more compact OTA would cut. The frequency code at slow_cold (119, 8 codes
+from the end) carries the wire loads of the extraction, about 6% of C on BP. Q at code 0 (1.48 of 1.5) rises
+with the same excess phase as the Q line. The bias start-up at slow_cold (9.7 of 10 us) is timed from the start
+of the supply ramp, and start-up fires near 0.86 V, about 8 us in. The supply current is held only at tt, where
+it is 45.0 uA, and reaches 49.0 uA at fast_hot. The noise figure is an estimate from .noise on the core alone.
+
+The drawn core passes its own configuration, `signoff/dulcet_core.toml`: zero DRC errors in the kit's deck, an
+LVS match of `ota_cell`, `biquad_net` and `biquad_core`, its f0 reach row at the three corners, and the planted
+layout fault (one BP+ capacitor unit on BP-) caught by LVS. The crossings of the specification's ranges, run once
+outside CI, are recorded in `doc/corners.md`.
+
+Runs outside CI from earlier revisions are recorded in `doc/design_review.rst` (R7, R13).
 
 ## Commands
 
-    make test    # what CI runs: builds the logic, runs the unit tests and `signoff run`
-    make demo    # whole-circuit calibration at the typical corner: codes, f0, Q, time and current
+    make test       # what CI runs: builds the logic and the layout, runs the unit tests and `signoff run` on both configurations
+    make layout     # the drawn core, build/layout/biquad_core.gds
+    make demo       # whole-circuit calibration at the typical corner: codes, f0, Q, time and current
+    make crossings  # every bench at the crossings of the ranges, about 3.5 CPU hours, recorded in doc/corners.md
 
 Run one bench at one corner while you work:
 
