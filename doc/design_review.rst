@@ -18,7 +18,7 @@ it. Where that test or run is not built yet, the row says so, and the gap stands
      - At 4 MOhm per OTA side, BP and LP lose 4% of g, Q tops out near 7 and no code gives Q = 8.
      - serious
      - Folded-cascode OTA with about 26 MOhm per side, Q DAC fixed parts that put Q at 1.38 at code 0 and
-       10.76 at code 63 at tt (``core_qsweep``, schematic), preset taken from the measured sweep (code 18).
+       10.76 at code 63 at tt (``core_qsweep``, schematic), preset taken from the measured sweep (code 18). On the extraction Q is 1.46 at code 0 and 14.25 at code 63 at tt (``core_qsweep``).
      - ``core_qsweep`` prints ``q_code0``, ``q_code63`` and ``qcode_q4``. Project rows ``q_range_low`` and
        ``q_range_high`` hold them at every corner, and ``q_linearity`` holds the deviation from the line 1.5 to 10.
    * - R2
@@ -40,16 +40,17 @@ it. Where that test or run is not built yet, the row says so, and the gap stands
    * - R4
      - BP carries three common-mode loops and X two, so a loop tuned on one OTA rings in the core.
      - serious
-     - Common-mode loops whose dominant pole is the node, a degenerated common-mode pair so that the loop gain
-       grows slowly with the tail, a small steering mirror whose pole stays fast, and 0.1 pF a side at X. The
+     - Common-mode loops whose dominant pole is the node, a lightly degenerated common-mode pair, a 1:2 steering
+       mirror of one length whose pole stays fast, and 0.1 pF a side at X. The
        plan had no capacitor at X. With the node as the dominant pole, X needs one.
      - ``ota_loop.cmfb_pm_deg`` by Tian's node injection at BP, LP and X at frequency codes 0 and 127, and at X
-       also at Q codes 0 and 63 (locked row ``cmfb_stability``). X is the worst node.
+       also at Q codes 0 and 63 (locked row ``cmfb_stability``): 74.9 to 75.8 degrees at the three corners.
    * - R5
      - Capacitance at X moves f0 with the Q code.
      - moderate
      - gq at half the loop tail. The 0.1 pF a side that R4 needs at X adds about 0.5% of shift.
-     - ``core_qsweep.f0_shift_pct`` (locked row ``f0_shift_q``).
+     - ``core_qsweep.f0_shift_pct`` (locked row ``f0_shift_q``): 2.94% at tt on the extraction, whose X carries
+       127 fF of wiring a side.
    * - R6
      - Zero crossings read the damped frequency, 0.78% low at Q = 4, and an AC run never reaches DONE.
      - moderate
@@ -75,7 +76,7 @@ it. Where that test or run is not built yet, the row says so, and the gap stands
      - moderate
      - Detector bench at the preset Q's amplitude, model injecting a voltage at the linear pair.
      - ``detector.offset_f0_pct`` over 20 mismatch samples at tt (locked row ``detector_offset``), at the preset Q
-       amplitude of 20 mV peak: 0.46% in the worst sample. The model is not built.
+       amplitude of 20 mV peak: 0.72% in the worst sample. The model is not built.
    * - R10
      - Filter noise randomises the last Q decisions.
      - moderate
@@ -94,7 +95,7 @@ it. Where that test or run is not built yet, the row says so, and the gap stands
        is read inverted. CLK must be coherent with REF at 50% duty.
      - ``detector_qpass``: both passes with 10 mV of DC between BP+ and the tap at two clock-to-reference phases,
        over 20 mismatch samples at tt (project row ``qpass_dc_leak``, at most 1% of Qt). The two-pass result moves by
-       at most 0.34% of Qt, where the first pass alone moves by up to 5.0%. ``tests/tb_dulcet_cal.sv`` checks the
+       at most 0.33% of Qt, where the first pass alone moves by up to 5.0%. ``tests/tb_dulcet_cal.sv`` checks the
        strobe edge and the swap of each pass.
    * - R13
      - At Qt = 8 the Q search compresses the OTAs and detunes the filter, so the search runs to code 63.
@@ -108,7 +109,7 @@ it. Where that test or run is not built yet, the row says so, and the gap stands
      - serious
      - The second pass swaps REFP and REFN at the switching quad instead of the selector.
      - The R12 run, whose 20 samples each give the linear pair an offset of its own. The two-pass result moves by
-       at most 0.34% of Qt.
+       at most 0.33% of Qt.
    * - R15
      - Overrides change the conditions of the search that still runs.
      - serious

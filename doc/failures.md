@@ -205,3 +205,17 @@ On the extraction of the first drawn core, the fold nodes of every OTA carried a
 and the Q line deviation at tt went from 8.6% to 38%. Separated port tracks, direct rail ties and a shorter array
 bus cut BP to 275 fF, LP to 164 fF and X to 127 fF a side. The fold nodes are unchanged, because their wiring lies
 inside the OTA's own two-row layout, and only a redrawn OTA with stacked multi-finger devices can shorten it.
+
+## Core benches on the extraction
+With the layout keys in place, `core_qsweep` lost its operating point at two Q codes at slow_cold (gmin and source
+stepping both failed), and `core_noise` failed because it summed the noise of the core's rppd resistors by their
+schematic names, which the flat extraction renumbers.
+Fix: `core_qsweep` starts its operating point with BP and LP at mid supply, and `core_noise` checks that rppd makes
+noise in .noise on its own rppd source resistors.
+
+## Whole-circuit run on the extraction too slow
+Over its first 40 us, `top_cal` on the extracted core took 418 s against 172 s on the schematic, so one run would
+take about an hour and seven runs could not fit CI. The extraction holds every finger as its own device (927
+nodes against 583) and about 2,300 coupling capacitors.
+Fix: none yet. `top_cal` and `ota_loop` hold the schematic `biquad_net` with the extraction's wire loads on BP, LP
+and X, and the gap stands in `signoff/pending`.
