@@ -24,6 +24,7 @@ build/layout/biquad_core.gds: layout/biquad_core.tcl layout/extblock.py
 
 unit: logic
 	tclsh tests/test_ringdown.tcl
+	tclsh tests/test_datasheet_table.tcl
 	iverilog -g2012 -o build/logic/tb.vvp rtl/dulcet_cal.sv tests/tb_dulcet_cal.sv
 	vvp -n build/logic/tb.vvp
 
@@ -43,3 +44,44 @@ crossings: logic
 
 clean:
 	rm -rf build
+
+.PHONY: flow logic-bench
+
+# OpenROAD flow of dulcet_cal in build/flow, about two minutes on two threads
+flow:
+	tclsh flow/run_flow.tcl
+
+# self-checking bench around the model and the reset test, in build/logic_bench
+logic-bench:
+	tclsh tests/logic_bench.tcl
+
+.PHONY: plots datasheet-table
+
+# Datasheet plots from runs at the typical corner outside CI, about 15 minutes. gnuplot must be
+# installed. The plot benches stand in a copy of the configuration under build/, because no row uses them.
+PLOT_BENCHES = plot_response plot_noise plot_calibration
+
+plots: logic layout
+	@command -v gnuplot > /dev/null || { echo "plots: gnuplot is not installed (apt-get install gnuplot-nox)"; exit 1; }
+	mkdir -p build/plots
+	{ cat signoff/dulcet.toml; \
+	  printf '\n[[bench]]\nname = "plot_response"\ndeck = "benches/core_response.sp"\n'; \
+	  printf '\n[[bench]]\nname = "plot_noise"\ndeck = "benches/core_noise.sp"\n'; \
+	  printf '\n[[bench]]\nname = "plot_calibration"\ndeck = "benches/top_cal.sp"\nminutes = 45\n'; \
+	} > build/plots/plots.toml
+	@for bench in $(PLOT_BENCHES); do \
+	  start=$$(date +%s); \
+	  signoff sim build/plots/plots.toml $$bench --corner tt || exit 1; \
+	  echo "plots: $$bench took $$(( $$(date +%s) - start )) s"; \
+	done
+	tclsh scripts/plots.tcl
+
+# The figure table of the datasheet, from the last whole signoff run
+datasheet-table:
+	tclsh scripts/datasheet_table.tcl build/signoff/dulcet/spec/values.csv
+
+# Calibration in the real-number model over the detector offset, Qt and the three corners, and f0 and Q
+# against both codes, about 8 CPU minutes; the results are written into doc/model.md
+.PHONY: model-records
+model-records: layout logic
+	tclsh model/model_records.tcl

@@ -96,7 +96,7 @@ module dulcet_cal #(
 
                 // the frequency search always runs at the preset Q
                 START: begin
-                    if (count == START_CYCLES - 1) begin
+                    if (count == 5'(START_CYCLES - 1)) begin
                         count     <= '0;
                         state     <= FSEARCH;
                         bit_index <= 3'd6;
@@ -108,7 +108,7 @@ module dulcet_cal #(
 
                 // set the trial bit, settle, then decide on the comparator
                 FSEARCH: begin
-                    if (count == FSETTLE) begin
+                    if (count == 5'(FSETTLE)) begin
                         count <= '0;
                         if (clear_bit) fcode[bit_index] <= 1'b0;
                         if (bit_index == 0) begin
@@ -131,7 +131,7 @@ module dulcet_cal #(
 
                 // two passes, the second with the reference swapped; keep the rounded mean
                 QSEARCH: begin
-                    if (count == QSETTLE) begin
+                    if (count == 5'(QSETTLE)) begin
                         count <= '0;
                         if (bit_index == 0) begin
                             if (!pass) begin
@@ -155,7 +155,7 @@ module dulcet_cal #(
                 end
 
                 DONE: begin
-                    if (count == DONE_CYCLES - 1) begin
+                    if (count == 5'(DONE_CYCLES - 1)) begin
                         count <= '0;
                         state <= HOLD;
                     end else begin
@@ -204,8 +204,8 @@ module dulcet_cal #(
     logic cmp_en_rise;
     logic cmp_en_fall;
 
-    always_comb last_cycle = (state == FSEARCH && count == FSETTLE - 1)
-                          || (state == QSEARCH && count == QSETTLE - 1);
+    always_comb last_cycle = (state == FSEARCH && count == 5'(FSETTLE - 1))
+                          || (state == QSEARCH && count == 5'(QSETTLE - 1));
 
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) begin
