@@ -217,6 +217,11 @@ if named <= 0
   let failed = failed + 1
 end
 
+* write the density for the datasheet
+set wr_vecnames
+wrdata noise_density.txt onoise_spectrum
+unset wr_vecnames
+
 * report
 let vn = 1e6*onoise
 let vn1 = 1e9*density

@@ -131,6 +131,27 @@ else
   let idd_ua = iavg * 1e6
   echo "idd_ua = $&idd_ua"
 
+  * trace of the codes and lowpass outputs for the datasheet, on a 100 ns grid
+  let lpdiff = v(lpp) - v(lpn)
+  let detdiff = v(xdut.lpfp) - v(xdut.lpfn)
+  set tranplot = $curplot
+  setplot new
+  let time = vector(3681) * 100n
+  settype time time
+  setscale time
+  let half = interpolate({$tranplot}.vddd) / 2
+  let fcode = 64*(interpolate({$tranplot}.a_f6) gt half) + 32*(interpolate({$tranplot}.a_f5) gt half) + 16*(interpolate({$tranplot}.a_f4) gt half) + 8*(interpolate({$tranplot}.a_f3) gt half) + 4*(interpolate({$tranplot}.a_f2) gt half) + 2*(interpolate({$tranplot}.a_f1) gt half) + (interpolate({$tranplot}.a_f0) gt half)
+  let qcode = 32*(interpolate({$tranplot}.a_q5) gt half) + 16*(interpolate({$tranplot}.a_q4) gt half) + 8*(interpolate({$tranplot}.a_q3) gt half) + 4*(interpolate({$tranplot}.a_q2) gt half) + 2*(interpolate({$tranplot}.a_q1) gt half) + (interpolate({$tranplot}.a_q0) gt half)
+  let done = interpolate({$tranplot}.cal_done) gt half
+  let lp = interpolate({$tranplot}.lpdiff)
+  let det = interpolate({$tranplot}.detdiff)
+  set wr_singlescale
+  set wr_vecnames
+  wrdata caltrace.txt fcode qcode done lp det
+  unset wr_vecnames
+  unset wr_singlescale
+  setplot $tranplot
+
   * ring-down for the fit, on a uniform 5 ns grid
   let vbp = v(bpp) - v(bpn)
   linearize vbp

@@ -1,0 +1,9 @@
+# Demo
+
+Text before the table.
+
+<!-- datasheet table: begin -->
+old table
+<!-- datasheet table: end -->
+
+Text after the table.

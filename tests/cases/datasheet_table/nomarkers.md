@@ -1,0 +1,3 @@
+# Demo
+
+No markers here.
