@@ -43,6 +43,9 @@ xlpf mixp mixn lpp lpn vss lpf
 cgatep lpp vss 20f
 cgaten lpn vss 20f
 
+* test current into mixp and out of mixn, for the poles
+iinj mixn mixp dc 0 ac 0
+
 .control
 set num_threads=1
 set failed = 0
@@ -148,6 +151,36 @@ end
 let offset = vdiff/$gain*1e3
 set offset = "$&offset"
 
+* poles of the mixer load and lowpass
+* A differential current at the mixer outputs sees both RC sections. With two real poles,
+* the phase reaches -90 degrees at sqrt(p1 p2), where the gain has fallen to
+* sqrt(p1 p2)/(p1 + p2) of its low-frequency value.
+echo "mixer: poles"
+alter iinj ac = 1u
+ac dec 100 100 100meg
+let zout = (v(lpp) - v(lpn))/1u
+let zmag = mag(zout)
+let zphase = cph(zout)
+let zlow = -1
+let fquarter = -1
+let zquarter = -1
+meas ac zlow find zmag at=100
+meas ac fquarter when zphase=-1.5707963
+meas ac zquarter find zmag when zphase=-1.5707963
+let psum = zlow/zquarter*fquarter
+let pproduct = fquarter^2
+let pdisc = psum^2 - 4*pproduct
+if zlow <= 0 | fquarter <= 0 | zquarter <= 0 | pdisc <= 0
+  set failed = 1
+  set pole1 = "0"
+  set pole2 = "0"
+else
+  let pole1 = (psum - sqrt(pdisc))/2e3
+  let pole2 = (psum + sqrt(pdisc))/2e3
+  set pole1 = "$&pole1"
+  set pole2 = "$&pole2"
+end
+
 * disabled
 echo "mixer: disabled"
 alterparam enable = 0
@@ -167,6 +200,8 @@ else
   echo "mixer_ripple_uv = $ripple"
   echo "mixer_idd_ua = $idd"
   echo "mixer_off_na = $off"
+  echo "mixer_pole1_khz = $pole1"
+  echo "mixer_pole2_khz = $pole2"
 end
 .endc
 

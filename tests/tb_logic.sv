@@ -94,17 +94,31 @@ module tb_logic;
 
     // Model's own lock points
     function automatic int nearest_fcode();
-        int best = 0;
+        int  best = 0;
+        real best_error = $abs(model.f0_of_code(0) - F_REF);
+        real error;
         for (int code = 1; code < 128; code++) begin
-            if ($abs(model.f0_of_code(code) - F_REF) < $abs(model.f0_of_code(best) - F_REF)) best = code;
+            error = $abs(model.f0_of_code(code) - F_REF);
+            if (error < best_error) begin
+                best = code;
+                best_error = error;
+            end
         end
         return best;
     endfunction
 
+    // Find the lock code once, because q_of_code searches it again at every call.
     function automatic int nearest_qcode(input real target);
-        int best = 0;
+        int  lock = model.lock_code();
+        int  best = 0;
+        real best_error = $abs(model.q_of(lock, 0) - target);
+        real error;
         for (int code = 1; code < 64; code++) begin
-            if ($abs(model.q_of_code(code) - target) < $abs(model.q_of_code(best) - target)) best = code;
+            error = $abs(model.q_of(lock, code) - target);
+            if (error < best_error) begin
+                best = code;
+                best_error = error;
+            end
         end
         return best;
     endfunction
@@ -174,7 +188,7 @@ module tb_logic;
     // slow_cold, tt and fast_hot (119, 79 and 64). Each g_scale puts f0_of_code of its code at 1 MHz.
     localparam int SETS = 3;
     string corner_name [SETS] = '{"slow_cold", "tt", "fast_hot"};
-    real   corner_scale[SETS] = '{0.793, 0.982, 1.079};
+    real   corner_scale[SETS] = '{0.891, 0.998, 1.053};
     int    corner_code [SETS] = '{119, 79, 64};
 
     int  ref_fcode;
@@ -192,27 +206,43 @@ module tb_logic;
         repeat (3) @(negedge clk);
         rst_n = 1'b1;
 
-        // Corners at both offset signs, Qt = 4. The model sizes vos to move the frequency lock by
-        // 1.5% of f0, so the code may sit as many codes from the nearest one as 1.5% of f0 spans,
-        // plus one for the search's step. The offset cancels in the two Q passes, but the f0
-        // error left (up to about 2%) raises the Q lock by (2 Q df)^2, about 2.6% at Q = 4, so
-        // the Q code may sit one code (3% of Q) beyond the search's own step.
+        // Corners without offset, then at both offset signs, Qt = 4. Without offset the code
+        // lands within one code of the model's nearest. The model sizes vos to move the lock by
+        // 1.5% of f0 from there, so the code may sit as many codes from the offset-free result as
+        // 1.5% of f0 spans, plus one for the search's step. The detector's zero does not sit
+        // exactly at f0 (the excess phase of the loop), so the offset-free result, not the
+        // nearest code, is the centre. The offset cancels in the two Q passes, but the f0 error
+        // left (up to about 2%) raises the Q lock by (2 Q df)^2, about 2.6% at Q = 4, so the Q
+        // code may sit one code (3% of Q) beyond the search's own step.
         for (int set = 0; set < SETS; set++) begin
+            int base;
+
+            model.set_param("g_scale", corner_scale[set]);
+            model.set_param("vos", 0.0);
+            nearest = nearest_fcode();
+            q_nearest = nearest_qcode(4.0);
+            calibrate();
+            base = int'(fcode);
+            f0_error = 100.0 * (model.f0_of_code(base) / F_REF - 1.0);
+            condition = cal_done && done_us() <= DONE_LIMIT_US
+                     && distance(base, nearest) <= 1
+                     && distance(int'(qcode), q_nearest) <= 1
+                     && distance(nearest, corner_code[set]) <= 2;
+            report($sformatf("%s, no offset", corner_name[set]), condition,
+                   $sformatf("fcode %0d (model %0d +-1, f0 %+.2f%%), qcode %0d (model %0d +-1), done at %.1f us",
+                             fcode, nearest, f0_error, qcode, q_nearest, done_us()));
+
             for (int sign = 1; sign >= -1; sign -= 2) begin
-                model.set_param("g_scale", corner_scale[set]);
                 model.set_param("vos", sign * model.vos_limit());
-                nearest = nearest_fcode();
-                tolerance = fcode_tolerance(nearest, 0.015);
-                q_nearest = nearest_qcode(4.0);
+                tolerance = fcode_tolerance(base, 0.015);
                 calibrate();
                 f0_error = 100.0 * (model.f0_of_code(int'(fcode)) / F_REF - 1.0);
                 condition = cal_done && done_us() <= DONE_LIMIT_US
-                         && distance(int'(fcode), nearest) <= tolerance
-                         && distance(int'(qcode), q_nearest) <= 2
-                         && distance(nearest, corner_code[set]) <= 2;
+                         && distance(int'(fcode), base) <= tolerance
+                         && distance(int'(qcode), q_nearest) <= 2;
                 report($sformatf("%s, vos %s", corner_name[set], pick(sign > 0, "+", "-")), condition,
-                       $sformatf("fcode %0d (model %0d +-%0d, f0 %+.2f%%), qcode %0d (model %0d +-2), done at %.1f us",
-                                 fcode, nearest, tolerance, f0_error, qcode, q_nearest, done_us()));
+                       $sformatf("fcode %0d (%0d +-%0d, f0 %+.2f%%), qcode %0d (model %0d +-2), done at %.1f us",
+                                 fcode, base, tolerance, f0_error, qcode, q_nearest, done_us()));
             end
         end
 
