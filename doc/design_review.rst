@@ -71,12 +71,14 @@ it. Where that test or run is not built yet, the row says so, and the gap stands
      - Q budget of 3.7% for it, detector target 0.3 mV.
      - ``top_cal.q_err_pct`` (locked rows ``q_error`` and ``q_error_stretch``): 0.08% at tt, 0.003% at slow_cold
        and 0.33% at fast_hot (``top_cal``, schematic core), and at most 2.8% over three mismatch samples at tt.
+       ``make model-records`` calibrates the model over the detector offset at Qt = 2, 4 and 8 at the three
+       corners (``doc/model.md``).
    * - R9
      - The detector offset was referred at the wrong amplitude and Q.
      - moderate
      - Detector bench at the preset Q's amplitude, model injecting a voltage at the linear pair.
      - ``detector.offset_f0_pct`` over 20 mismatch samples at tt (locked row ``detector_offset``), at the preset Q
-       amplitude of 20 mV peak: 0.72% in the worst sample. The model is not built.
+       amplitude of 20 mV peak: 0.72% in the worst sample. The model takes its offset after the quad (R18).
    * - R10
      - Filter noise randomises the last Q decisions.
      - moderate
@@ -121,8 +123,9 @@ it. Where that test or run is not built yet, the row says so, and the gap stands
      - At Qt = 8 the residual f0 error pushes Q out of 15%.
      - serious
      - Q error budgeted at Qt = 8 on its own, needing a residual f0 error below 1.5%.
-     - Project row ``q_error_qt8`` (1.2% at slow_cold). The model run at Qt = 8 with the detector offset at both
-       signs is not built.
+     - Project row ``q_error_qt8`` (1.2% at slow_cold). ``model`` calibrates at Qt = 2, 4 and 8 with the detector
+       offset at both signs, held by project rows ``model_q_error_qt2``, ``model_q_error_qt4`` and
+       ``model_q_error_qt8`` (at most 15%): 7.13% at Qt = 8 at tt (``signoff sim`` of ``model`` at tt).
    * - R17
      - The drawn core could not be extracted under the names that the benches use, because ``biquad_net`` has 25
        ports with split drive and load sides and ``biquad_core`` 15.
@@ -136,13 +139,15 @@ it. Where that test or run is not built yet, the row says so, and the gap stands
      - A detector offset put at the linear pair barely moves the model's f0.
      - serious
      - The model adds the offset after the quad, at both signs.
-     - ``model.f0_err_pct`` (locked row ``f0_error_model``). The model is not built.
+     - ``model.f0_err_pct`` (locked row ``f0_error_model``), the worse of both signs at every corner: 1.81% at tt,
+       1.75% at slow_cold and 1.68% at fast_hot (``signoff sim`` of ``model`` at each corner).
    * - R19
      - Fitting C from the core's response makes the agreement row circular.
      - serious
      - C is built from its parts, and the core's AC run is only the comparison.
-     - ``model.agreement_pct`` (locked row ``model_agreement``) and a circuit fault aimed at a model figure. Not
-       built.
+     - ``model.agreement_pct`` (locked row ``model_agreement``): 1.17% at tt, 1.37% at slow_cold and 1.07% at
+       fast_hot (``signoff sim`` of ``model`` at each corner). The planted fault ``fdac_g1_mirror_short`` (one of
+       the two g1 output mirror devices missing) moves it to 23.4% at tt.
    * - R20
      - The CI budget did not hold, and the f0-shift samples measured nothing.
      - serious
@@ -155,7 +160,10 @@ it. Where that test or run is not built yet, the row says so, and the gap stands
      - The logic bench at tt cannot get slow and fast parameters.
      - moderate
      - Three parameter sets typed into the test.
-     - ``logic.failures`` (locked row ``logic_bench``). Not built.
+     - ``logic.failures`` (locked row ``logic_bench``): ``tests/tb_logic.sv`` runs the RTL around the model with
+       three g_scale sets that lock at about codes 119, 79 and 64, each without offset and at both offset signs,
+       and the override, reserved-Qt, EN and RST_N cases. The planted fault ``q_pass2_not_inverted`` is aimed at
+       it.
    * - R22
      - The ring-down step leaves 20 mV of DC on LP and reads f0 at a shifted operating point.
      - serious

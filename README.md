@@ -9,9 +9,11 @@ of the quality factor Q independent of the centre-frequency tuning*, section III
 
 The design is in progress. Every analog block exists as transistors, the whole circuit calibrates on
 transistors at the three corners with the logic running in Icarus, and the biquad core is drawn
-(`layout/biquad_core.tcl`, picture in `doc/biquad_core.png`) with zero DRC errors and an LVS match. The
-real-number model, the logic's bench around the model, the logic flow and the datasheet are not built yet.
-Every unmet row and every missing part is listed in `signoff/pending`.
+(`layout/biquad_core.tcl`, picture in `doc/biquad_core.png`) with zero DRC errors and an LVS match. A
+real-number model of calibration (`model/`) runs the logic around the analog side's equations, with its
+parameters taken from block simulations at each corner, and the logic passes its own bench around the model, a
+reset test and the stock OpenROAD flow. The datasheet is `doc/datasheet.md`. Every unmet row and every missing
+part is listed in `signoff/pending`.
 
 ## Block diagram
 
@@ -49,6 +51,8 @@ w0 = g/C and Q = gB/gq. The frequency DAC moves only the four loop tails and the
 | comparator | `spice/comparator.spice` | PMOS preamplifier with diode and cross-coupled loads that runs while the detector is enabled, NMOS StrongARM latch and SR latch, no current when disabled |
 | dulcet_analog | `spice/dulcet_analog.spice` | all of the above, kit buffers from the logic, the gated comparator clock, and supply decoupling |
 | dulcet_cal | `rtl/dulcet_cal.sv` | calibration state machine, with `rtl/dulcet_cal_cosim.sv` as its packed wrapper for d_cosim |
+| model | `model/dulcet_model.sv` | real-number model of the filter, divider, detector and comparator during calibration, with `model/model_bench.tcl` feeding it from block runs at the corner |
+| flow | `flow/run_flow.tcl`, `flow/config.mk` | the stock OpenROAD flow of `dulcet_cal` on sg13g2_stdcell at 1 MHz with a 5% derate |
 
 Each OTA draws about twice its tail. Its tail is eight times the current fed into its `iref` pin, and the
 nominal loop tail is 2.9 uA (0.3625 uA into `iref`).
@@ -77,13 +81,17 @@ Every figure below comes from one whole `signoff run` that `.ci/run` made on a c
 core benches (`core_qsweep`, `core_hd3`, `core_noise`, `core_q63`, `core_dc`) simulate the extraction of the drawn
 `biquad_core`. `top_cal` and `ota_loop` hold the schematic `biquad_net` with the wire loads of the extraction on
 BP, LP and X, because a whole-circuit run on the extraction takes about an hour. Every other block is a schematic
-with estimated wire loads. Nothing comes from the model. `top_cal` runs every analog block on transistors and the
+with estimated wire loads. Rows marked model come from the real-number model, fed at each corner by block runs on the schematic and compared with an AC run of the extracted core. `top_cal` runs every analog block on transistors and the
 logic in Icarus through calibration, then fits the ring-down of BP after a 100 ns input pulse of 20 mV.
 
 | Figure | Limit | tt | slow_cold | fast_hot | Source | Bench |
 |---|---|---|---|---|---|---|
 | Calibrated f0 | within 4% of 1 MHz | 1.0049 MHz | 1.0080 MHz | 1.0139 MHz | schematic | `top_cal` |
+| Calibrated f0 error with the detector offset at either sign | 4% | 1.81% | 1.75% | 1.68% | model | `model` |
+| Model f0 against the transistor core at the model's codes | 3% | 1.17% | 1.37% | 1.07% | model and extracted | `model` |
 | Calibrated Q, Qt = 4 | within 15% of 4 | 3.997 | 4.000 | 3.987 | schematic | `top_cal` |
+| Calibrated Q error, Qt = 2, 4 and 8, offset at either sign | 15% | 1.41, 3.55, 7.13% | 1.31, 3.73, 7.15% | 0.09, 3.15, 4.73% | model | `model` |
+| Frequency and Q codes, model, Qt = 4 without offset | | 79, 18 | 120, 18 | 62, 19 | model | `model` |
 | Calibrated Q, Qt = 8 | within 15% of 8 | | 8.093 | | schematic | `top_cal`, qtarget 8 |
 | Frequency and Q codes after calibration | 8 to 119 for f | 79, 18 | 119, 18 | 64, 19 | schematic | `top_cal` |
 | Time from enable to CAL_DONE | 350 us | 320.5 us | 320.5 us | 320.5 us | schematic | `top_cal` |
@@ -107,6 +115,8 @@ logic in Icarus through calibration, then fits the ring-down of BP after a 100 n
 | Bias start-up after enable or supply ramp | 10 us | 7.6 us | 9.7 us | 3.6 us | schematic | `bias_start` |
 | Spread of the four frequency DAC outputs, worst of 20 samples | 1% | 0.61% | | | schematic | `dac_match` |
 | Comparator kick on the lowpass outputs | 10 mV | 1.97 mV | 1.46 mV | 2.65 mV | schematic | `comparator` |
+| Failures of the logic bench around the model, unknown outputs after reset | 0, 0 | 0, 0 | | | logic | `logic` |
+| Route violations, setup slack at the slow corner, hold slack at the fast corner | 0, 0 ns, 0 ns | 0, 298.8 ns, 0.126 ns | | | logic | `flow` |
 
 The Q line deviation and the DC sensitivity miss on the extracted core and stand in `signoff/pending`. About 30 fF
 of wiring on the fold nodes of each drawn OTA adds excess phase, which raises Q at the top Q codes (Q at code 63
@@ -133,6 +143,11 @@ Runs outside CI from earlier revisions are recorded in `doc/design_review.rst` (
     make layout     # the drawn core, build/layout/biquad_core.gds
     make demo       # whole-circuit calibration at the typical corner: codes, f0, Q, time and current
     make crossings  # every bench at the crossings of the ranges, about 3.5 CPU hours, recorded in doc/corners.md
+    make flow       # the OpenROAD flow of the calibration logic alone, about two minutes
+    make logic-bench    # the logic's bench around the model and its reset test
+    make model-records  # calibration in the model over the detector offset, Qt and corners, into doc/model.md
+    make plots      # the datasheet's plots, about 15 minutes at tt, needs gnuplot
+    make datasheet-table  # the datasheet's figure table from the last whole signoff run
 
 Run one bench at one corner while you work:
 

@@ -219,3 +219,27 @@ take about an hour and seven runs could not fit CI. The extraction holds every f
 nodes against 583) and about 2,300 coupling capacitors.
 Fix: none yet. `top_cal` and `ota_loop` hold the schematic `biquad_net` with the extraction's wire loads on BP, LP
 and X, and the gap stands in `signoff/pending`.
+
+## Model without excess phase
+The first model took each transconductor as an ideal gm. Its Q at Q code 63 was 7.7 at tt, where the schematic
+core measures 10.8, so Qt = 8 was out of its reach and both Q passes ran to code 63 at fast_hot. The OTA deck
+shows about 1 degree of excess phase per transconductor at 1 MHz, and an excess phase θ on g1 and g2 lowers 1/Q
+by about 2θ.
+Fix: each transconductor output follows its gm through a first-order lag set by the phase measured on the block.
+Q at code 63 is then 10.77 at tt.
+
+## Logic bench centred on the wrong code
+With the offset at its negative limit, the tt case locked at code 85 where the bench allowed 79 ± 5. The model's
+detector zero sits about 0.3% above f0 (the excess phase of the loop), so the offset-free lock is code 80, not
+the nearest code 79, and 1.5% of f0 counted from 79 missed by one code.
+Fix: each parameter set first calibrates without offset, which must land within one code of the nearest, and
+the offset cases are counted from that result.
+
+## Logic bench run time
+The logic bench took 709 s, because its Q expectation called the model's `q_of_code` 128 times, and each call
+searches the lock code again over 128 frequency codes. The bench now finds the lock once and takes 44 s.
+
+## One-bench runs start the mismatch samples
+`signoff sim signoff/dulcet.toml top_cal --corner tt` also starts the rows with samples and the Qt = 8 row, five
+whole-circuit runs at once. Use `--samples 0` for a single run, or a configuration copy with a bench of its own,
+as `make plots` does.
