@@ -243,3 +243,12 @@ searches the lock code again over 128 frequency codes. The bench now finds the l
 `signoff sim signoff/dulcet.toml top_cal --corner tt` also starts the rows with samples and the Qt = 8 row, five
 whole-circuit runs at once. Use `--samples 0` for a single run, or a configuration copy with a bench of its own,
 as `make plots` does.
+
+## Model-fed fault lost at slow_cold
+In the clean-clone CI run, the planted fault `fdac_g1_mirror_short` moved `model.agreement_pct` to 23.4% at tt
+and 24.0% at fast_hot, but at slow_cold the model bench stopped with no figure. With the patch, the DAC sweep's
+operating points after code 0 found the bias reference in a low-current state (if0 0.195 uA at code 1 against
+1.375 uA at code 0), and the model's check of its own tables stopped the run. A run with no figure does not count
+as caught. The sweep takes one operating point a code and nothing holds the bias's state between them.
+Fix: not yet. The fault stays in as a listed miss, and a second model-fed fault, `ota_degeneration_half_length`
+(the schematic degeneration at half the drawn length), moves the agreement to 19.6% at slow_cold.
