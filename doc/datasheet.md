@@ -119,8 +119,9 @@ From DONE on, a code register follows its override input on every CLK edge while
 release an override, the register keeps the last forced value and does not return to the calibrated one. With
 both overrides high at EN, CAL_DONE rises within ten clock cycles (the logic's own testbench). The Q search
 always runs on the filter tuned to the reference, because Q does not depend on the frequency code, so a Q found
-there still holds at a forced frequency code. The override rules are verified on the RTL alone, because the
-whole-circuit testbench holds the override inputs low.
+there still holds at a forced frequency code. The override rules are tested on the RTL alone (`tests/tb_dulcet_cal.sv`)
+and on the RTL around the real-number model (the `logic` bench), because the whole-circuit testbench holds the
+override inputs low.
 
 ## Operating conditions
 
