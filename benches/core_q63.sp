@@ -4,8 +4,11 @@ biquad core Q at the top Q code
 * does not follow the frequency code, so one code serves every sample.
 .param fcode=48 qcode=63
 
-* KLU with dynamic gmin stepping, as in ota_loop
+* KLU with dynamic gmin stepping, as in core_qsweep
 .option klu gminsteps=1
+
+* start the operating point with the signal nodes at mid supply
+.nodeset v(bpp)={vdd/2} v(bpn)={vdd/2} v(lpp)={vdd/2} v(lpn)={vdd/2}
 
 * supplies, codes, bias and converters
 .include benches/core_common.inc
@@ -26,6 +29,13 @@ clpn lpn vss 100f
 
 .control
 set num_threads=1
+save bpp bpn
+
+* turn off the transient operating point
+* A point that does not converge must stop the run, because the state at the end of the
+* fallback transient still has slow nodes moving.
+optran 1 1 1 0 1m 0
+
 let peak = 0
 let fleft = 0
 let fright = 0

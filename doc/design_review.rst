@@ -133,8 +133,11 @@ it. Where that test or run is not built yet, the row says so, and the gap stands
      - ``layout/biquad_core.tcl`` draws both cells. ``biquad_net`` ends each drive and load pair in facing stubs,
        and ``biquad_core`` places it and bridges the eight gaps on the same metal.
      - ``signoff/dulcet_core.toml`` (kind analog): DRC and LVS of ``ota_cell``, ``biquad_net`` and
-       ``biquad_core``. The layout keys of both cells in ``signoff/dulcet.toml`` make ``ota_loop`` simulate the
-       extraction of ``biquad_net``, and the core rows and ``top_cal`` that of ``biquad_core``.
+       ``biquad_core``. The layout key of ``biquad_core`` in ``signoff/dulcet.toml`` makes the core benches
+       (``core_qsweep``, ``core_hd3``, ``core_noise``, ``core_q63``, ``core_dc``) and the model bench's core AC
+       run simulate its extraction. ``ota_loop`` and ``top_cal`` hold the schematic ``biquad_net`` with the
+       extraction's wiring on BP, LP and X as wire loads, typed into ``benches/ota_loop.sp`` and
+       ``spice/dulcet_analog.spice`` (R26).
    * - R18
      - A detector offset put at the linear pair barely moves the model's f0.
      - serious

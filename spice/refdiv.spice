@@ -93,13 +93,13 @@ xr78 n78 n77 vss rppd w=1u l=9.6u
 xr79 n79 n78 vss rppd w=1u l=9.6u
 xr80 top n79 vss rppd w=1u l=9.6u
 
-* power-down clamp on the centre
-* A disabled ladder floats, held only by leakage, and one whole-circuit mismatch run
-* stopped on a ladder node 0.46 us after power-down. The centre is pulled to vss while
-* disabled. Its switch sits at the common mode, so it adds no differential load.
-xenp enb en vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-xenn enb en vss vss sg13_lv_nmos w=0.5u l=0.13u
-xclamp n40 enb vss vss sg13_lv_nmos w=0.5u l=0.13u
-cw_enb enb vss 2f
+* hold the disabled ladder at the reference common mode
+* A ladder between two off end switches floats on their leakage, and whole-circuit runs stopped
+* there during a supply ramp and after power-down. Each clamp is a PMOS from a reference pin to the
+* centre with its gate on en, so it conducts from zero supply and no inverter is needed. Long and
+* narrow, near 0.7 MOhm each at tt, so the disabled reference carries under 90 nA of its tone. Own
+* well on the centre, so no junction opens towards an unpowered supply.
+xholdp refp en n40 n40 sg13_lv_pmos w=0.15u l=4u
+xholdn refn en n40 n40 sg13_lv_pmos w=0.15u l=4u
 
 .ends refdiv

@@ -159,8 +159,9 @@ in the latch decided 20 uV inputs wrongly at slow_cold. At 0.8 of the width it r
 One mismatch sample of `top_cal` stopped with a vanishing time step at 324.957 us, at a node of the reference
 divider, 0.46 us after the detector and divider were powered down. With both end switches off, the ladder
 floated and was held only by leakage.
-Fix: the centre of the ladder is clamped to VSS while the divider is disabled. The same draw then calibrated.
-A 17 us bench of the same draw had not aborted before the fix, so the cause is likely but not proven.
+Fix: the centre of the ladder was clamped to VSS while the divider was disabled. The same draw then calibrated.
+A 17 us bench of the same draw had not aborted before the fix, so the cause is likely but not proven. That clamp
+was later replaced by the reference-side clamps described under the abort during the supply ramp.
 
 ## Common-mode loop at X short at fast_hot
 `ota_loop` gave 37.5 degrees at X at fast_hot, and the outputs of the core sat 46 mV above VCM at slow_cold and
@@ -252,3 +253,25 @@ operating points after code 0 found the bias reference in a low-current state (i
 as caught. The sweep takes one operating point a code and nothing holds the bias's state between them.
 Fix: not yet. The fault stays in as a listed miss, and a second model-fed fault, `ota_degeneration_half_length`
 (the schematic degeneration at half the drawn length), moves the agreement to 19.6% at slow_cold.
+
+## Whole-circuit abort during the supply ramp
+Two whole-circuit runs at 85 C (fs at 1.08 V, and tt at 1.32 V with mismatch) stopped with a vanishing time step
+within 0.35 us, while the supply ramped and the reference tone was already running. The end switches of the
+divider were off, the ladder floated near 0.5 V on their leakage from the reference, and the clamp on its centre
+could not turn on, because its inverter had 0.38 V of supply. The first 8 us of `top_cal` at fs, 1.08 V, 85 C
+stopped the same way at 0.353 us.
+Fix: the clamp to VSS and its inverter were replaced by two long PMOS devices from REFP and REFN to the centre of
+the ladder, gated by the divider's enable and placed in a well of their own on the centre. They conduct from zero
+supply and hold the disabled ladder at the reference common mode. The 8 us run then completed at that corner and
+in three mismatch samples at tt, 1.32 V, 85 C, and a whole `top_cal` at fs, 1.08 V, 85 C calibrated with an f0
+error of 0.94%. `powerup` covers the ramp at every corner. Note that `powerup`, which holds the logic's outputs
+with sources that follow the digital supply, does not stop on the old divider and fails there only on the
+position of the ladder centre. The disabled reference now draws under 0.2 nA at DC (up to 211 nA before) and 42
+to 86 nA peak of the 1 MHz tone (29 nA before).
+
+## Bias loop margin below 45 degrees
+`bias_loop` breaks the bias reference at the gate of the follower and gave 34.8 degrees at tt and 27.7 degrees
+at slow_cold, at crossings of 0.78 and 0.97 MHz. A 0.5 nA step into the drain of the input device rang at about
+0.85 MHz for 5 us at slow_cold. The pole at that drain and the pole at the follower's source, which carries about
+190 um2 of gate behind the follower's small transconductance, lie close together.
+
