@@ -1,113 +1,159 @@
 # Biquad core layout
 
-# Device sizes in um, from spice/ota_cell.spice: kind w l fingers
-# The input pair takes its width from the variant, split into four fingers.
-array set size {
-    mref  {nmos 4    4    1}
-    mtp   {nmos 16   4    4}
-    mtn   {nmos 16   4    4}
-    m1    {nmos pair 1    4}
-    m2    {nmos pair 1    4}
-    mnb   {nmos 4    4    1}
-    mnbc  {nmos 2    1    1}
-    mpb   {pmos 2    4    1}
-    msp   {pmos 15   4    3}
-    msn   {pmos 15   4    3}
-    mcp   {pmos 4    1    1}
-    mcn   {pmos 4    1    1}
-    mkp   {nmos 4    1    1}
-    mkn   {nmos 4    1    1}
-    mcsp  {nmos 1    1    1}
-    mcsn  {nmos 1    1    1}
-    mna   {nmos 2    4    1}
-    mpa   {pmos 1    4    1}
-    mpv   {pmos 1    4    1}
-    mnv   {nmos 0.3  10   1}
-    mnw   {nmos 2    4    1}
-    mpw   {pmos 0.5  10   1}
-    mfp   {nmos 2    1    1}
-    mfn   {nmos 2    1    1}
-    mfr   {nmos 2    1    1}
-    msfp  {nmos 2    4    1}
-    msfn  {nmos 2    4    1}
-    msfr  {nmos 2    4    1}
-    mct   {pmos 5.5  4    1}
-    mca   {pmos 1    0.5  1}
-    mcb   {pmos 1    0.5  1}
-    mcd   {nmos 0.5  1    1}
+# Read the schematic decks
+# Sizes, connections and variants come from here, so that a change in a netlist reaches the drawing.
+proc read_deck {path} {
+    set file [open $path]
+    set lines {}
+    foreach line [split [read $file] \n] {
+        set line [string trim [lindex [split $line ";"] 0]]
+        if {$line eq "" || [string index $line 0] eq "*"} continue
+        regsub -all {\s+(?=[^\{\}]*\})} $line "" line
+        if {[string index $line 0] eq "+"} {
+            lset lines end "[lindex $lines end] [string range $line 1 end]"
+        } else {
+            lappend lines $line
+        }
+    }
+    close $file
+    return $lines
 }
 
-# Resistor sizes in um, w l; the degeneration comes from the variant
-# A long resistor is drawn as an even number of straight segments near 25 um in series.
-array set resistor {
-    rsp {0.5 192}
-    rsn {0.5 192}
-    rca {0.5 50}
-    rcb {0.5 50}
+# Evaluate a SPICE number or expression in SI units
+proc spice_value {text parameters} {
+    set text [string tolower [string trim $text "{}' "]]
+    dict for {name value} $parameters {
+        regsub -all "\\m$name\\M" $text "($value)" text
+    }
+    foreach {suffix scale} {meg e6 t e12 g e9 k e3 m e-3 u e-6 n e-9 p e-12 f e-15} {
+        regsub -all "(\[0-9.\])$suffix\\M" $text "\\1$scale" text
+    }
+    if {[catch {expr $text} value]} {error "cannot evaluate '$text'"}
+    return $value
 }
 
-# Transconductor variants from spice/biquad_net.spice: wpair rdeg wdeg
-array set variant {
-    loop {20 42  0.5}
-    q    {10 42  0.5}
-    b    {40 0.1 10}
+# Split a netlist line into name, nets, model and parameters
+proc split_line {line} {
+    set words [regexp -all -inline {\S+} $line]
+    set nets {}
+    set parameters [dict create]
+    foreach word [lrange $words 1 end] {
+        if {[string first = $word] > 0} {
+            lassign [split $word =] key value
+            dict set parameters [string tolower $key] $value
+        } else {
+            lappend nets $word
+        }
+    }
+    return [list [lindex $words 0] [lrange $nets 0 end-1] [lindex $nets end] $parameters]
 }
 
-# Capacitor units from spice/biquad_net.spice, side in um
-set unit_side 25.82
-set x_unit_side 8.16
-
-# Connections: drain gate source, or the two ends of a resistor
-# mkn and mcn are drawn with source and drain exchanged, so that both outputs lie on the outer side of each pair.
-array set pins {
-    mref {iref iref vss}      mtp {sp iref vss}         mtn {sn iref vss}
-    m1 {foldn inp sp}         m2 {foldp inn sn}         dummy {vss vss vss}
-    mnb {nb iref vss}         mnbc {vbp vcasn nb}       mpb {vbp vbp vdd}
-    msp {foldp vbp vdd}       msn {foldn vbp vdd}       mcp {outp vcasp foldp}
-    mcn {foldn vcasp outn}    mkp {outp vcasn np}       mkn {nn vcasn outn}
-    mcsp {np vcmfb vss}       mcsn {nn vcmfb vss}       mna {vbpa iref vss}
-    mpa {vbpa vbpa vdd}       mpv {vcasn vbpa vdd}      mnv {vcasn vcasn vss}
-    mnw {vcasp iref vss}      mpw {vcasp vcasp vdd}     mfp {vdd sensep fp}
-    mfn {vdd sensen fn}       mfr {vdd vcm fr}          msfp {fp iref vss}
-    msfn {fn iref vss}        msfr {fr iref vss}        mct {ct vbp vdd}
-    mca {vss cms ca}          mcb {vcmfb fr cb}         mcd {vcmfb vcmfb vss}
-    rdp {sp cs}  rdn {cs sn}  rsp {fp cms}  rsn {cms fn}  rca {ca ct}  rcb {ct cb}
+# Collect the lines of one subcircuit
+proc subcircuit {lines name} {
+    set inside 0
+    set body {}
+    foreach line $lines {
+        set words [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ".subckt" && [lindex $words 1] eq $name} {
+            set inside 1
+            set header [lrange $words 2 end]
+        } elseif {$first eq ".ends"} {
+            set inside 0
+        } elseif {$inside} {
+            lappend body $line
+        }
+    }
+    if {![info exists header]} {error "no subcircuit $name"}
+    set ports {}
+    set defaults [dict create]
+    foreach word $header {
+        if {[string first = $word] > 0} {
+            lassign [split $word =] key value
+            dict set defaults [string tolower $key] $value
+        } else {
+            lappend ports $word
+        }
+    }
+    return [list $ports $defaults $body]
 }
 
-# Finger order in each row, one entry a finger, with - ending a group and + leaving a space inside one
-# The devices on the ports stand next to the port zone, to keep their tracks short.
-# The fold sources and cascodes stand over the pair, because wiring on the fold nodes
-# adds excess phase to every transconductor and raises Q at the top Q codes.
-# The tail mirror is one array, the two tails interleaved about the reference.
-set half [expr {[lindex $size(mtp) 3] / 2}]
-set bottom_row [concat {
-    dummy m1 m2 m2 m1 m1 m2 m2 m1 dummy - mkp mkn - mfp mfn mfr - mcsp mcsn mnbc mnv mcd -} \
-    [string repeat "mtp mtn " $half] [string repeat "mref " [lindex $size(mref) 3]] \
-    [string repeat "mtn mtp " $half] {- mnb mna mnw msfp msfn msfr}]
-set top_row {
-    msp msn msp msn msp msn mcp mcn + mca mcb mpb mct mpa mpv mpw
-}
-set top_resistors {{rdp rdn} {rsp rsn} {rca rcb}}
-
-# Channel tracks of the transconductor, bottom up, with a quiet net between the two sides of a port
-# The fold nodes take the lowest tracks with empty ones beside them, to keep their stubs from the pair short.
-# Empty tracks also keep the port nets off the long rail and bias tracks, which loaded BP, LP and X.
-set ota_nets {
-    foldn - foldp - vss - inp - iref - inn - vcm - outp - vdd - outn - vbp - sensep - vcasn - sensen -
-    sp sn nb vcasp np nn vcmfb vbpa fp fn fr cms ct ca cb
-}
-set ota_ports {inp inn outp outn sensep sensen iref vcm}
-
-# Port zone at the left end, one slot a micron
-# Each pair of port nets has the same neighbours on its two sides, so that the two sides of a node load alike.
-set port_slots {{} inp iref inn {} outp vdd outn {} sensep vss sensen {} vcm}
-set zone [expr {2.0 + [llength $port_slots]}]
-proc slot_x {net} {
-    global port_slots
-    return [expr {1.0 + [lsearch -exact $port_slots $net]}]
+# Read the transconductor: ports, parameter defaults and its devices
+lassign [subcircuit [read_deck spice/ota_cell.spice] ota_cell] ota_ports ota_defaults ota_body
+set devices [dict create]
+foreach line $ota_body {
+    lassign [split_line $line] name nets model parameters
+    dict set devices [string range [string tolower $name] 1 end] [list $model $nets $parameters]
 }
 
-set track_pitch 0.64
+# Read the core netlist: transconductor instances and capacitor units
+lassign [subcircuit [read_deck spice/biquad_net.spice] biquad_net] net_ports net_defaults net_body
+set instances {}
+set units [dict create]
+foreach line $net_body {
+    lassign [split_line $line] name nets model parameters
+    if {$model eq "ota_cell"} {
+        set values $ota_defaults
+        dict for {key value} $parameters {dict set values $key $value}
+        set role [string range [string tolower $name] 1 end]
+        lappend instances $role [dict create nets $nets parameters $values]
+    } elseif {$model eq "cap_cmim"} {
+        set size [list [expr {1e6 * [spice_value [dict get $parameters w] {}]}] \
+            [expr {1e6 * [spice_value [dict get $parameters l] {}]}]]
+        dict lappend units [lindex $nets 0] $size
+    } else {
+        error "biquad_net: no drawing for $name ($model)"
+    }
+}
+
+# Round a length to the 5 nm grid
+proc grid {value} {
+    return [expr {round($value * 200.0) / 200.0}]
+}
+
+# Size of a device under one parameter set: kind, w and l in um, fingers, and its nets
+proc device_size {name parameters} {
+    global devices
+    lassign [dict get $devices $name] model nets values
+    set w [grid [expr {1e6 * [spice_value [dict get $values w] $parameters]}]]
+    set l [grid [expr {1e6 * [spice_value [dict get $values l] $parameters]}]]
+    set fingers 1
+    if {[dict exists $values ng]} {set fingers [expr {int([spice_value [dict get $values ng] $parameters])}]}
+    if {[dict exists $values nf]} {set fingers [expr {int([spice_value [dict get $values nf] $parameters])}]}
+    switch -glob $model {
+        sg13_lv_nmos {set kind nmos}
+        sg13_lv_pmos {set kind pmos}
+        rppd {set kind rppd}
+        default {error "$name: no drawing for $model"}
+    }
+    return [list $kind $w $l $fingers $nets]
+}
+
+# Finger groups of each row, left to right, as schematic device names
+# A group shares its diffusion, R starts a resistor chain and dummy is a pair finger tied to VSS.
+# The fold sources and cascodes stand over the pair, to keep the fold nodes short.
+set rows {
+    tail  nmos up   vss {{msfp msfn} {mtp mtp mtn mtn} {mref} {mtn mtn mtp mtp} {mna mnw} {msfr}}
+    sense nmos down vss {{R rsp rsn} {R rca rcb}}
+    pair  nmos up   vss {{R rdp} dummy {m1} {m2 m2} {m1 m1} {m2 m2} {m1} dummy {R rdn} {mnb} {mcsp mcsn} {mkp} {mkn} {mfp mfn} {mfr} {mnbc} {mcd} {mnv}}
+    fold  pmos down vdd {{msp msn} {mcp} {msn msp} {mcn} {msp msn} {mpb} {mpa mpv} {mct} {mca} {mcb} {mpw}}
+}
+
+# Longest resistor segment in each row
+array set segment_limit {sense 9.5 pair 9.5}
+
+# Preferred track order of each channel, bottom up; - is an empty track
+# The fold nodes get empty tracks beside them, because their capacitance raises Q at the top Q codes.
+# The two sides of each port pair are kept apart by a bias net, since X and BP count their coupling twice.
+array set track_order {
+    1 {}
+    2 {- foldn - - foldp - sp cs sn - inp iref inn - outp nb outn - sensep vcm sensen -}
+}
+set track_pitch 0.5
+# Ports along the lower edge, left to right, two microns apart
+# A bias net stands between the two sides of the input and output pairs, because their lines run side by side.
+set ota_port_order {inp iref inn outp vcm outn sensep sensen}
+set port_pitch 2.0
 
 # Draw a rectangle, in um
 proc rect {layer x1 y1 x2 y2} {
@@ -116,7 +162,6 @@ proc rect {layer x1 y1 x2 y2} {
 }
 
 # Draw a via with pads on the metals named (both, below or above), long along y
-# A via that lands on a track gets no pad on the track's metal, to keep bumps off its edges.
 proc via {level x y {pads both}} {
     set below [expr {$level == 1 ? "m1" : "m$level"}]
     set above m[expr {$level + 1}]
@@ -140,7 +185,7 @@ proc vwire {layer x y1 y2 {width 0.22}} {
     if {$y1 > $y2} {lassign [list $y1 $y2] y2 y1}
     rect $layer [expr {$x - $width / 2}] $y1 [expr {$x + $width / 2}] $y2
 }
-proc hwire {layer y x1 x2 {width 0.32}} {
+proc hwire {layer y x1 x2 {width 0.26}} {
     if {$x1 > $x2} {lassign [list $x1 $x2] x2 x1}
     rect $layer $x1 [expr {$y - $width / 2}] $x2 [expr {$y + $width / 2}]
 }
@@ -153,265 +198,190 @@ proc port_label {name layer x y} {
     port make
 }
 
-# Place a generated device with its lower left corner at x y, flipped if asked
-# Returns the bounding box and the terminal places in the parent.
+# Stack vias from Metal1 up to the level given at one place
+proc via_stack {x y top} {
+    for {set level 1} {$level < $top} {incr level} {
+        via $level $x $y
+        if {$level > 1} {rect m$level [expr {$x - 0.15}] [expr {$y - 0.3}] [expr {$x + 0.15}] [expr {$y + 0.3}]}
+    }
+}
+
+# Place a generated device with its lower left corner at x y, flipped upside down if asked
+# Returns the bounding box, the diffusion columns, the gates and the resistor ends in the parent.
 set terminal_cache [dict create]
+set generated [dict create]
 proc place {cell instance generator parameters x y flip} {
-    global terminal_cache
+    global terminal_cache generated
     box [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
-    magic::gencell sg13g2::$generator $instance {*}$parameters
+
+    # tag a parameter set whose cell name collides with another's
+    # Magic names a generated cell by a short hash of its parameters, and a second set
+    # with the same hash would be drawn into the first one's cell.
+    set drawn $parameters
+    for {set tag 1} {1} {incr tag} {
+        set merged [dict merge [sg13g2::${generator}_defaults] $drawn]
+        catch {set merged [sg13g2::${generator}_check $merged]}
+        set name ${generator}_[magic::get_gencell_hash $merged]
+        if {![dict exists $generated $name] || [dict get $generated $name] eq $parameters} break
+        set drawn [concat $parameters [list tag $tag]]
+    }
+    dict set generated $name $parameters
+    magic::gencell sg13g2::$generator $instance {*}$drawn
     select cell $instance
-    if {$flip} {upsidedown}
     set bbox [box values]
+    if {$flip} {upsidedown}
     set key [list $generator $parameters]
     if {![dict exists $terminal_cache $key]} {
         set child [instance list celldef $instance]
         load $child
         select top cell
         lassign [box values] cx1 cy1 cx2 cy2
-        set places {}
-        set names [expr {[string match *mos $generator] ? {D G S} : [string match rppd $generator] ? {R1 R2} : {}}]
-        foreach name $names {
+        set found [dict create]
+        foreach name {D S G D0 S1 G0 R1 R2} {
+            box -9000um -9000um -9000um -9000um
             findlabel $name
             lassign [box values] lx ly
-            lappend places $name [list [expr {$lx - $cx1}] [expr {$ly - $cy1}] [expr {$cy2 - $cy1}]]
+            if {$lx > -8000} {dict set found $name [list [expr {$lx - $cx1}] [expr {$ly - $cy1}]]}
+        }
+        set height [expr {$cy2 - $cy1}]
+        set places [dict create height $height columns {} gates {} ends {}]
+        if {[string match rppd $generator]} {
+            dict set places ends [list [dict get $found R1] [dict get $found R2]]
+        } elseif {[string match *mos $generator]} {
+            set fingers [dict get $parameters nf]
+            if {$fingers == 1} {
+                lassign [dict get $found D] x0 ys
+                set pitch [expr {[lindex [dict get $found S] 0] - $x0}]
+                lassign [dict get $found G] xg yg
+            } else {
+                lassign [dict get $found D0] x0 ys
+                set pitch [expr {[lindex [dict get $found S1] 0] - $x0}]
+                lassign [dict get $found G0] xg yg
+            }
+            for {set k 0} {$k <= $fingers} {incr k} {
+                dict lappend places columns [list [expr {$x0 + $k * $pitch}] $ys]
+                if {$k < $fingers} {dict lappend places gates [list [expr {$xg + $k * $pitch}] $yg]}
+            }
         }
         dict set terminal_cache $key $places
         load $cell
     }
-    set result [list bbox $bbox]
+    set places [dict get $terminal_cache $key]
+    set height [dict get $places height]
     lassign $bbox px1 py1
-    dict for {name place} [dict get $terminal_cache $key] {
-        lassign $place dx dy height
-        if {$flip} {set dy [expr {$height - $dy}]}
-        dict set result $name [list [expr {$px1 + $dx}] [expr {$py1 + $dy}]]
+    set result [dict create bbox $bbox]
+    foreach group {columns gates ends} {
+        set moved {}
+        foreach place [dict get $places $group] {
+            lassign $place dx dy
+            if {$flip} {set dy [expr {$height - $dy}]}
+            lappend moved [list [expr {$px1 + $dx}] [expr {$py1 + $dy}]]
+        }
+        dict set result $group $moved
     }
     return $result
 }
 
-# Place a row of fingers from left to right, one group for each run of one kind
-# A PMOS group in a row facing up gets room for a well tie at each end.
-# Returns the groups as kind, left, right and top.
-proc place_row {cell names y flip wpair connections_name used_name} {
-    global size pins zone
-    upvar $connections_name connections $used_name used
-    set x $zone
-    set groups {}
-    set group {}
-    foreach name [concat $names -] {
-        if {$name eq "+"} {
-            set x [expr {$x + 1.0}]
-            continue
-        }
-        if {$name eq "-"} {
-            if {$group ne ""} {lappend groups $group; set group {}}
-            set x [expr {$x + 1.0}]
-            continue
-        }
-        set key [expr {$name eq "dummy" ? "m1" : $name}]
-        lassign $size($key) kind w l fingers
-        if {$group ne "" && [lindex $group 0] ne $kind} {
-            lappend groups $group
-            set group {}
-            set x [expr {$x + 1.5}]
-        }
-        if {$group eq ""} {
-            set group [list $kind $x $x 0]
-            if {$kind eq "pmos" && !$flip} {set x [expr {$x + 1.4}]}
-        }
-        if {$w eq "pair"} {set w $wpair}
-        set finger [expr {double($w) / $fingers}]
-        if {$name ne "dummy"} {dict incr used $name}
-        set instance ${name}_[dict get [dict incr used all] all]
-        set device [place $cell $instance sg13_lv_$kind "w $finger l $l nf 1 guard 0 botc 0" $x $y $flip]
-        lassign [dict get $device bbox] x1 y1 x2 y2
-        foreach terminal {D G S} net $pins($name) shift {-0.04 0 0.04} {
-            lassign [dict get $device $terminal] xt yt
-            # Take a source on the row's own rail straight to it, to keep rail stubs out of the channel.
-            set rail [expr {$terminal ne "G" && $net eq ($flip ? "vdd" : "vss")}]
-            if {$flip} {
-                lappend connections [list $net $xt $yt [expr {$rail ? "up" : "top"}]]
-                if {$terminal eq "G"} {
-                    rect m2 [expr {$xt - 0.11}] [expr {$yt - 0.5}] [expr {$xt + 0.11}] [expr {$yt + 0.1}]
-                } elseif {$finger < 1} {
-                    rect m2 [expr {$xt - 0.11}] [expr {$yt - 0.2}] [expr {$xt + 0.11}] [expr {$yt + 0.5}]
-                }
-                if {$finger < 0.5 && $terminal ne "G"} {
-                    rect m1 [expr {$xt - 0.15}] $yt [expr {$xt + 0.15}] [expr {$yt + 0.45}]
-                }
+# Find the column nets of a finger group, sources at the ends where possible
+proc group_columns {fingers} {
+    foreach order {{2 0} {0 2}} {
+        set first [lindex $fingers 0]
+        set columns [list [lindex $first [lindex $order 0]] [lindex $first [lindex $order 1]]]
+        set fits 1
+        foreach finger [lrange $fingers 1 end] {
+            lassign $finger drain gate source
+            set last [lindex $columns end]
+            if {$last eq $source} {
+                lappend columns $drain
+            } elseif {$last eq $drain} {
+                lappend columns $source
             } else {
-                lappend connections [list $net [expr {$xt + $shift}] $yt [expr {$rail ? "down" : "bottom"}]]
-                if {$finger < 0.5 && $terminal ne "G"} {
-                    rect m1 [expr {$xt - 0.15}] [expr {$yt - 0.45}] [expr {$xt + 0.15}] $yt
-                }
+                set fits 0
+                break
             }
         }
-        set x [expr {$x2 + ($flip ? 0.3 : 0.45)}]
-        if {$kind eq "pmos" && !$flip} {set right [expr {$x2 + 1.4}]} else {set right $x2}
-        lset group 2 $right
-        lset group 3 [expr {max([lindex $group 3], $y2)}]
-        set x [expr {max($x, $right + 0.3)}]
+        if {$fits} {return $columns}
     }
-    return $groups
+    error "fingers [join $fingers ,] cannot share diffusion"
 }
 
-# Draw one transconductor as its own cell
-proc draw_ota {cell wpair rdeg wdeg} {
-    global size resistor pins bottom_row top_row top_resistors ota_nets ota_ports track_pitch
-    cellname create $cell
-    load $cell
-    set connections {}
-    set used [dict create]
+# Place one row of groups from left to right and list its connections
+# Each connection is net, x, y and whether it goes to the channel or the rail.
+proc place_row {cell row kind side rail groups y parameters connections_name used_name} {
+    global segment_limit
+    upvar $connections_name connections $used_name used
+    set flip [expr {$side eq "down"}]
+    set x 0.8
+    set top $y
+    foreach group $groups {
+        if {[lindex $group 0] eq "R"} {
+            set chain {}
+            set names [lrange $group 1 end]
+            set previous {}
+            foreach name $names next [lrange $names 1 end] {
+                lassign [device_size $name $parameters] type w l fingers nets
+                set nets [lrange $nets 0 1]
 
-    # place the bottom row facing up, then set the channel tracks above it
-    # The rails line up because every variant puts its channel at the same height.
-    set y_bottom 3.0
-    set bottom_groups [place_row $cell $bottom_row $y_bottom 0 $wpair connections used]
-    set y_track0 15.0
-    set i 0
-    foreach net $ota_nets {
-        set track($net) [expr {$y_track0 + $i * $track_pitch}]
-        incr i
-    }
-    set y_top_row [expr {$track([lindex $ota_nets end]) + 1.4}]
-
-    # place the top row, flipped so that its terminals face the channel
-    set top_groups [place_row $cell $top_row $y_top_row 1 $wpair connections used]
-    set x [lindex $top_groups end 2]
-    set width [expr {[lindex $bottom_groups end 2] + 1.0}]
-
-    # check the finger count against the size table
-    foreach name [array names size] {
-        if {[lindex $size($name) 0] ne "nmos" && [lindex $size($name) 0] ne "pmos"} continue
-        set count [expr {[dict exists $used $name] ? [dict get $used $name] : 0}]
-        if {$count != [lindex $size($name) 3]} {error "$name: $count fingers drawn, [lindex $size($name) 3] in the table"}
-    }
-
-    # place the resistor chains, each pair sharing its middle node
-    set x [expr {$x + 2.0}]
-    set resistor_top 0
-    foreach pair $top_resistors {
-        set chain {}
-        foreach name $pair {
-            if {[info exists resistor($name)]} {
-                lassign $resistor($name) w l
-                set segments [expr {2 * max(1, round($l / 50.0))}]
-            } else {
-                lassign [list $wdeg [expr {$rdeg * $wdeg}] 1] w l segments
+                # turn each resistor so that it starts where the last one ended
+                if {$previous ne "" && [lindex $nets 0] ne $previous} {set nets [lreverse $nets]}
+                if {$next ne ""} {
+                    set next_nets [lrange [lindex [device_size $next $parameters] 4] 0 1]
+                    if {$previous eq "" && [lindex $nets 1] ni $next_nets} {set nets [lreverse $nets]}
+                    if {[lindex $nets 1] ni $next_nets} {error "resistors $names do not form a chain"}
+                }
+                if {$previous ne "" && [lindex $nets 0] ne $previous} {error "resistors $names do not form a chain"}
+                set previous [lindex $nets 1]
+                set count [expr {int(ceil($l / $segment_limit($row) - 1e-6))}]
+                if {$count > 1 && $count % 2} {incr count}
+                set length [grid [expr {double($l) / $count}]]
+                for {set k 1} {$k <= $count} {incr k} {
+                    set device [place $cell ${name}_$k rppd "w $w l $length snake 0 bar 0 guard 0" $x $y 0]
+                    lassign [dict get $device bbox] x1 y1 x2 y2
+                    set ends [lsort -real -index 1 [dict get $device ends]]
+                    if {$side eq "up"} {set ends [lreverse $ends]}
+                    lappend chain [list $name $nets $w {*}$ends]
+                    set x [expr {$x2 + 0.75}]
+                    set top [expr {max($top, $y2)}]
+                }
+                dict incr used $name $fingers
             }
-            set length [expr {round(200.0 * $l / $segments) / 200.0}]
-            for {set k 0} {$k < $segments} {incr k} {
-                set instance ${name}_[expr {$k + 1}]
-                set device [place $cell $instance rppd "w $w l $length snake 0 bar 0 guard 0" $x $y_top_row 0]
-                lassign [dict get $device bbox] x1 y1 x2 y2
-                set ends [lsort -real -index 1 [list [dict get $device R1] [dict get $device R2]]]
-                lappend chain [list $name {*}$ends]
-                set x [expr {$x2 + 1.0}]
-                set resistor_top [expr {max($resistor_top, $y2)}]
-            }
+            set x [expr {$x + [resistor_chain $chain $side connections]}]
+            set x [expr {$x + 0.3}]
+            continue
         }
-        set_chain $chain connections $w
-    }
-    set width [expr {max($width, $x + 1.0)}]
-
-    # draw the rails: VSS with substrate ties, VDD over the top row
-    set device_top 0
-    foreach group $top_groups {set device_top [expr {max($device_top, [lindex $group 3])}]}
-    set y_tie [expr {$device_top + 1.0}]
-    set y_rail [expr {max($resistor_top, $y_tie + 2.0) + 1.0}]
-    set y_top [expr {$y_rail + 2.0}]
-    rect m1 0 0 $width 2.0
-    tap ptap 0.3 0.6 [expr {$width - 0.3}] 1.4
-    rect m1 0 $y_rail $width $y_top
-
-    # tie the wells of the bottom row at both ends of each PMOS group
-    foreach group $bottom_groups {
-        lassign $group kind x1 x2 y2
-        if {$kind ne "pmos"} continue
-        rect nwell [expr {$x1 - 0.3}] [expr {$y_bottom - 0.6}] [expr {$x2 + 0.3}] [expr {$y2 + 0.4}]
-        foreach xs [list [expr {$x1 + 0.1}] [expr {$x2 - 0.7}]] {
-            tap ntap $xs $y_bottom [expr {$xs + 0.6}] [expr {$y_bottom + 1.5}]
-            via 1 [expr {$xs + 0.3}] [expr {$y_bottom + 0.75}]
-            lappend connections [list vdd [expr {$xs + 0.3}] [expr {$y_bottom + 0.75}] bottom]
+        if {$group eq "dummy"} {
+            lassign [device_size m1 $parameters] type w l fingers
+            set w [grid [expr {$w / $fingers}]]
+            set fingers_nets [list {vss vss vss}]
+        } else {
+            set fingers_nets {}
+            set sizes {}
+            foreach name $group {
+                lassign [device_size $name $parameters] type w l fingers nets
+                if {$type ne $kind} {error "$name is $type in a $kind row"}
+                lappend sizes [list [grid [expr {$w / $fingers}]] $l]
+                lappend fingers_nets [lrange $nets 0 2]
+                dict incr used $name
+            }
+            if {[llength [lsort -unique $sizes]] != 1} {error "group $group mixes sizes $sizes"}
+            lassign [lindex $sizes 0] w l
         }
-    }
-
-    # tie the top row above each group: wells to the VDD rail, substrate to the vss track
-    foreach group $top_groups {
-        lassign $group kind x1 x2 y2
-        if {$kind eq "pmos"} {
-            rect nwell [expr {$x1 - 0.6}] [expr {$y_top_row - 0.1}] [expr {$x2 + 0.6}] [expr {$y_top + 0.6}]
-            tap ntap $x1 [expr {$y_rail + 0.6}] $x2 [expr {$y_rail + 1.4}]
-            tap ntap $x1 $y_tie $x2 [expr {$y_tie + 0.8}]
-            rect m1 $x1 [expr {$y_tie - 0.1}] $x2 [expr {$y_tie + 0.9}]
-            foreach xs [list $x1 [expr {$x2 - 1.0}]] {
-                rect m1 $xs $y_tie [expr {$xs + 1.0}] $y_rail
-            }
-        } elseif {$kind eq "nmos"} {
-            tap ptap $x1 $y_tie $x2 [expr {$y_tie + 0.8}]
-            rect m1 $x1 [expr {$y_tie - 0.1}] $x2 [expr {$y_tie + 0.9}]
-            set xs [expr {($x1 + $x2) / 2}]
-            via 1 $xs [expr {$y_tie + 0.4}]
-            lappend connections [list vss $xs [expr {$y_tie + 0.4}] top]
+        set count [llength $fingers_nets]
+        set columns [group_columns $fingers_nets]
+        set device [place $cell [lindex $group 0]_[dict get [dict incr used all] all] sg13_lv_$kind \
+            "w $w l $l nf $count guard 0 botc 0 conn_gates 0 viagate 0" $x $y $flip]
+        lassign [dict get $device bbox] x1 y1 x2 y2
+        foreach place [dict get $device columns] net $columns {
+            lappend connections [list $net {*}$place [expr {$net eq $rail ? "rail" : "channel"}] $side $w]
         }
-    }
-
-    # connect the rails to their tracks in the port zone
-    set x_vdd [slot_x vdd]
-    set x_vss [slot_x vss]
-    lappend connections [list vdd $x_vdd $track(vdd) rail] [list vss $x_vss $track(vss) rail]
-    foreach {x y} [list $x_vdd [expr {$y_rail + 1.0}] $x_vss 1.0] net {vdd vss} {
-        via 1 $x $y
-        via 2 $x [expr {$y + 0.3}]
-        via 3 $x [expr {$y + 0.6}]
-        vwire m4 $x [expr {$y + 0.6}] $track($net)
-        via 3 $x $track($net) above
-    }
-
-    # bring the ports out on Metal4 to the top edge
-    foreach net $ota_ports {
-        set xp [slot_x $net]
-        lappend connections [list $net $xp $track($net) rail]
-        vwire m4 $xp $track($net) $y_top
-        via 3 $xp $track($net) above
-        port_label $net m4 $xp [expr {$y_top - 0.11}]
-    }
-    port_label vdd m1 0.5 [expr {$y_rail + 1.0}]
-    port_label vss m1 0.5 1.0
-    puts "layout: drew $cell, [format %.1f $width] by [format %.1f $y_top] um"
-
-    # wire every terminal to its track
-    foreach connection $connections {
-        lassign $connection net x y side
-        if {![info exists track($net)]} {error "$cell: no track for $net"}
-        set yt $track($net)
-        if {$side ni {up down}} {lappend extent($net) $x}
-        switch $side {
-            up {
-                vwire m2 $x $y [expr {$y_tie + 0.6}]
-                via 1 $x [expr {$y_tie + 0.4}]
-            }
-            down {
-                vwire m2 $x 0.8 $y
-                via 1 $x 1.0
-            }
-            bottom {
-                vwire m2 $x $y [expr {$yt + 0.16}]
-                via 2 $x $yt below
-            }
-            top {
-                via 2 $x $y
-                via 3 $x [expr {$y - 0.3}]
-                vwire m4 $x [expr {$y - 0.3}] $yt
-                via 3 $x $yt above
-            }
+        foreach place [dict get $device gates] finger $fingers_nets {
+            set net [lindex $finger 1]
+            lappend connections [list $net {*}$place [expr {$net eq $rail && $group eq "dummy" ? "rail" : "channel"}] $side gate]
         }
+        set x [expr {$x2 + 0.6}]
+        set top [expr {max($top, $y2)}]
     }
-    foreach net [array names extent] {
-        set xs [lsort -real $extent($net)]
-        hwire m3 $track($net) [expr {[lindex $xs 0] - 0.3}] [expr {[lindex $xs end] + 0.3}]
-    }
-    return [list $width $y_top]
+    return [list $x $top]
 }
 
 # Widen a resistor end pad on Metal2, which the generator draws below the minimum area
@@ -419,352 +389,714 @@ proc end_pad {x y width} {
     rect m2 [expr {$x - $width / 2}] [expr {$y - 0.25}] [expr {$x + $width / 2}] [expr {$y + 0.25}]
 }
 
-# Join resistor segments into a chain and list the nodes that need a track
-# Segment k leaves at its far end when k is even and at its near end when k is odd.
-proc set_chain {chain connections_name w} {
+# Join resistor segments into a chain and list its nodes
+# Segment k leaves at its far end when k is even and at its near end when k is odd. A chain that
+# ends at a far end leaves on a Metal2 jog beside its last segment; the returned space clears it.
+proc resistor_chain {chain side connections_name} {
     upvar $connections_name connections
-    global pins
-    set pad [expr {max(0.36, $w - 0.14)}]
     set k 0
+    set space 0
     foreach segment $chain {
-        lassign $segment name near far
+        lassign $segment name nets w near far
+        set pad [expr {max(0.36, $w - 0.14)}]
         if {$k == 0} {
-            lappend connections [list [lindex $pins($name) 0] {*}$near top]
+            lappend connections [list [lindex $nets 0] {*}$near channel $side end]
             end_pad {*}$near $pad
         }
         set exit [expr {$k % 2 ? $near : $far}]
         set next [lindex $chain [expr {$k + 1}]]
         if {$next ne ""} {
-            set entry [expr {$k % 2 ? [lindex $next 1] : [lindex $next 2]}]
+            set entry [expr {$k % 2 ? [lindex $next 3] : [lindex $next 4]}]
             hwire m2 [lindex $exit 1] [lindex $exit 0] [lindex $entry 0] 0.37
         }
         if {$next eq "" || [lindex $next 0] ne $name} {
+            end_pad {*}$exit $pad
             if {$k % 2} {
-                lappend connections [list [lindex $pins($name) 1] {*}$exit top]
-                end_pad {*}$exit $pad
+                lappend connections [list [lindex $nets 1] {*}$exit channel $side end]
+            } else {
+                lassign $exit xe ye
+                lassign $near xn yn
+                set xj [expr {$xe + $pad / 2 + 0.5}]
+                hwire m2 $ye [expr {$xe + $pad / 2 - 0.2}] [expr {$xj + 0.11}] 0.4
+                lappend connections [list [lindex $nets 1] $xj $ye channel $side end]
+                set space 0.8
             }
         }
         incr k
     }
+    return $space
 }
 
-# Place a cell of the script with its origin at x y, mirrored left to right if asked
-# getcell puts the lower left corner of the bounding box at the box, so shift by it.
-proc place_cell {parent name x y {mirror 0}} {
+# Choose a free place for a vertical Metal5 line near x, clear of the places used
+proc free_x {x used {clearance 0.55} {low -1e9} {high 1e9}} {
+    for {set step 0} {$step < 8000} {incr step} {
+        set candidate [expr {$x + ($step % 2 ? 1 : -1) * ($step / 2) * 0.05}]
+        if {$candidate < $low || $candidate > $high} continue
+        set clear 1
+        foreach other $used {
+            if {abs($candidate - $other) < $clearance} {set clear 0; break}
+        }
+        if {$clear} {return $candidate}
+    }
+    error "no free place near $x"
+}
+
+# Draw one transconductor as its own cell, ports on Metal5 at its lower edge
+proc draw_ota {cell parameters} {
+    global rows track_order track_pitch ota_port_order port_pitch ota_ports devices pair_height
+    cellname create $cell
+    load $cell
+    set connections {}
+    set used [dict create]
+    set rail_height 2.0
+
+    # place the tail and bias rows around the first channel
+    set y 0.0
+    set rails [list vss $y]
+    set y [expr {$y + $rail_height + 0.8}]
+    set width 0
+    set channel 1
+    foreach {row kind side rail groups} $rows {
+        if {$side eq "up"} {
+            set row_connections {}
+            lassign [place_row $cell $row $kind $side $rail $groups $y $parameters row_connections used] x top
+            if {$row eq "pair"} {set top [expr {max($top, $y + $pair_height)}]}
+            foreach connection $row_connections {lappend connections [list $channel $row {*}$connection]}
+            set width [expr {max($width, $x)}]
+
+            # keep the nets that need a track in the channel above
+            set nets {}
+            foreach connection $row_connections {
+                if {[lindex $connection 3] eq "channel"} {lappend nets [lindex $connection 0]}
+            }
+            set lower_nets $nets
+            set lower_top $top
+        } else {
+            # the upper row's nets are known before it is placed
+            set nets $lower_nets
+            foreach group $groups {
+                if {[lindex $group 0] eq "R"} {
+                    foreach name [lrange $group 1 end] {lappend nets {*}[lrange [lindex [dict get $devices $name] 1] 0 1]}
+                } elseif {$group ne "dummy"} {
+                    foreach name $group {
+                        lassign [lindex [dict get $devices $name] 1] drain gate source
+                        lappend nets $gate
+                        foreach net [list $drain $source] {if {$net ne $rail} {lappend nets $net}}
+                    }
+                }
+            }
+            set order {}
+            foreach net $track_order($channel) {
+                if {$net eq "-" || $net in $nets} {lappend order $net}
+            }
+            foreach net [lsort -unique $nets] {
+                if {$net ni $order} {lappend order $net}
+            }
+            set yt [expr {$lower_top + 1.2}]
+            foreach net $order {
+                if {$net ne "-"} {dict set track $channel $net $yt}
+                set yt [expr {$yt + $track_pitch}]
+            }
+            set y [expr {$yt + 0.9}]
+            set row_connections {}
+            lassign [place_row $cell $row $kind $side $rail $groups $y $parameters row_connections used] x top
+            foreach connection $row_connections {lappend connections [list $channel $row {*}$connection]}
+            set width [expr {max($width, $x)}]
+            set y [expr {$top + 0.8}]
+            lappend rails $rail $y
+            set y [expr {$y + $rail_height + 0.8}]
+            incr channel
+        }
+    }
+    set height [expr {[lindex $rails end] + $rail_height}]
+    set width [expr {$width + 0.6}]
+
+    # check the finger count against the schematic
+    dict for {name entry} $devices {
+        lassign [device_size $name $parameters] type w l fingers
+        set count [expr {[dict exists $used $name] ? [dict get $used $name] : 0}]
+        if {$count != $fingers} {error "$cell: $name has $count fingers drawn, $fingers in the schematic"}
+    }
+
+    # draw the rails with their ties, strapped on Metal3
+    foreach {net y1} $rails {
+        set y2 [expr {$y1 + $rail_height}]
+        rect m1 0 $y1 $width $y2
+        rect m3 0 [expr {$y1 + 0.3}] $width [expr {$y2 - 0.3}]
+        if {$net eq "vdd"} {
+            rect nwell -0.2 [expr {$y1 - 1.0}] [expr {$width + 0.2}] [expr {$y2 + 0.4}]
+            tap ntap 0.5 [expr {$y1 + 0.6}] [expr {$width - 0.5}] [expr {$y1 + 1.4}]
+        } else {
+            tap ptap 0.5 [expr {$y1 + 0.6}] [expr {$width - 0.5}] [expr {$y1 + 1.4}]
+        }
+        set rail_y($y1) [expr {$y1 + $rail_height / 2}]
+    }
+
+    # cover the PMOS row with the well of the VDD rail
+    set fold_bottom 1e9
+    foreach connection $connections {
+        lassign $connection channel row net x y
+        if {$row eq "fold"} {set fold_bottom [expr {min($fold_bottom, $y)}]}
+    }
+    lassign [lrange $rails end-1 end] net vdd_y
+    rect nwell -0.2 [expr {$fold_bottom - 2.0}] [expr {$width + 0.2}] $vdd_y
+
+    # wire every terminal to its track or its rail
+    set blocked [dict create]
+    foreach connection $connections {
+        lassign $connection channel row net x y target side what
+
+        # land a gate on Metal2 here, since the generator leaves its contact on Metal1
+        # A Metal2 pad along a long gate would crowd the drain and source straps beside it.
+        if {$what eq "gate"} {via 1 $x $y}
+
+        # widen the Metal1 of a narrow diffusion, which is below the minimum area
+        if {$what ne "gate" && $what ne "end" && $what < 0.5} {
+            set y2 [expr {$side eq "up" ? $y - 0.45 : $y + 0.45}]
+            rect m1 [expr {$x - 0.15}] [expr {min($y, $y2)}] [expr {$x + 0.15}] [expr {max($y, $y2)}]
+        }
+
+        if {$target eq "rail"} {
+            set rail_index [expr {$side eq "up" ? 2 * $channel - 1 : 2 * $channel + 1}]
+            set yr [expr {[lindex $rails $rail_index] + $rail_height / 2}]
+            vwire m2 $x $y $yr
+            via 1 $x $yr
+            rect m2 [expr {$x - 0.11}] [expr {$yr - 0.4}] [expr {$x + 0.11}] [expr {$yr + 0.4}]
+            dict lappend blocked rail$rail_index $x
+            continue
+        }
+        if {![dict exists $track $channel $net]} {error "$cell: no track for $net in channel $channel"}
+        set yt [dict get $track $channel $net]
+        dict lappend extent $channel,$net $x
+
+        if {$side eq "up"} {
+            vwire m2 $x $y [expr {$yt + 0.16}]
+            via 2 $x $yt below
+        } else {
+            if {$what eq "gate"} {
+                rect m2 [expr {$x - 0.11}] [expr {$y - 0.5}] [expr {$x + 0.11}] [expr {$y + 0.1}]
+            } elseif {$what ne "end" && $what < 1} {
+                rect m2 [expr {$x - 0.11}] [expr {$y - 0.2}] [expr {$x + 0.11}] [expr {$y + 0.5}]
+            }
+            via 2 $x $y
+            via 3 $x [expr {$y - 0.3}]
+            vwire m4 $x [expr {$y - 0.3}] $yt
+            via 3 $x $yt above
+            dict lappend blocked m4_$channel $x
+        }
+    }
+
+    # list the nets that leave their channel: ports, nets of two channels and supplies off their rails
+    set spans [dict create]
+    dict for {channel nets} $track {
+        dict for {net yt} $nets {dict lappend spans $net $channel}
+    }
+    set spine_nets {}
+    foreach port $ota_port_order {lappend spine_nets $port}
+    dict for {net channels} $spans {
+        if {$net ni $spine_nets && ([llength $channels] > 1 || $net in {vss vdd})} {lappend spine_nets $net}
+    }
+
+    # run each of them on a Metal5 line, the ports down to the lower edge
+    set taken {}
+    set x_port 4.0
+    foreach net $spine_nets {
+        set avoid $taken
+        set channels [expr {[dict exists $spans $net] ? [dict get $spans $net] : {}}]
+        foreach channel $channels {
+            if {[dict exists $blocked m4_$channel]} {lappend avoid {*}[dict get $blocked m4_$channel]}
+        }
+        set levels {}
+        if {$net in {vss vdd}} {
+            foreach index {1 3 5} {
+                if {[lindex $rails [expr {$index - 1}]] ne $net} continue
+                lappend levels [expr {[lindex $rails $index] + $rail_height / 2}]
+                if {[dict exists $blocked rail$index]} {lappend avoid {*}[dict get $blocked rail$index]}
+            }
+        }
+        if {$net in $ota_port_order} {
+            set x [free_x $x_port $avoid 0.6 $x_port [expr {$width - 1.5}]]
+            set x_port [expr {$x + $port_pitch}]
+        } else {
+            set xs {}
+            foreach channel $channels {lappend xs {*}[dict get $extent $channel,$net]}
+            set xs [lsort -real $xs]
+            set x [free_x [lindex $xs [expr {[llength $xs] / 2}]] $avoid 0.6 1.5 [expr {$width - 1.5}]]
+        }
+        lappend taken $x
+        set ys $levels
+        foreach channel $channels {
+            set yt [dict get $track $channel $net]
+            via 3 $x $yt above
+            via 4 $x $yt
+            rect m4 [expr {$x - 0.15}] [expr {$yt - 0.3}] [expr {$x + 0.15}] [expr {$yt + 0.3}]
+            dict lappend extent $channel,$net $x
+            lappend ys $yt
+        }
+        foreach yr $levels {via_stack $x $yr 5}
+        if {$net in $ota_port_order} {
+            lappend ys 0.0
+            dict set port_x $net $x
+        }
+        set ys [lsort -real $ys]
+        vwire m5 $x [expr {[lindex $ys 0] - 0.2}] [expr {[lindex $ys end] + 0.2}] 0.3
+        if {$net in $ota_port_order} {port_label $net m5 $x 0.11}
+    }
+
+    # draw the tracks over the span of their connections
+    dict for {key xs} $extent {
+        lassign [split $key ,] channel net
+        set xs [lsort -real $xs]
+        hwire m3 [dict get $track $channel $net] [expr {[lindex $xs 0] - 0.3}] [expr {[lindex $xs end] + 0.3}]
+    }
+
+    # join each rail to its Metal3 strap at both ends
+    foreach {net y1} $rails {
+        foreach x [list 0.4 [expr {$width - 0.4}]] {
+            set yc [expr {$y1 + $rail_height / 2}]
+            rect m2 [expr {$x - 0.2}] [expr {$yc - 0.4}] [expr {$x + 0.2}] [expr {$yc + 0.4}]
+            via 1 $x $yc
+            via 2 $x $yc
+        }
+    }
+    port_label vss m1 0.3 1.0
+    port_label vdd m1 0.3 [expr {$vdd_y + 1.0}]
+    puts "layout: drew $cell, [format %.1f $width] by [format %.1f $height] um, [format %.0f [expr {$width * $height}]] um2"
+    return [list $width $height $port_x]
+}
+
+# Height of the pair row, the same in every variant so that the rails line up
+set pair_height 0
+foreach {role entry} $instances {
+    lassign [device_size m1 [dict get $entry parameters]] type w l fingers
+    set pair_height [expr {max($pair_height, $w / $fingers + 0.6)}]
+}
+
+# Draw one cell for each parameter set, ota_cell with the schematic's defaults
+proc canonical {parameters} {
+    set values {}
+    foreach key [lsort [dict keys $parameters]] {
+        lappend values $key [format %.6g [spice_value [dict get $parameters $key] {}]]
+    }
+    return $values
+}
+set variants [dict create [canonical $ota_defaults] ota_cell]
+foreach {role entry} $instances {
+    set parameters [canonical [dict get $entry parameters]]
+    dict set instances $role parameters $parameters
+    if {![dict exists $variants $parameters]} {
+        dict set variants $parameters ota_cell_[string range $role 1 end]
+    }
+}
+dict for {parameters cell} $variants {
+    set ota_size($cell) [draw_ota $cell $parameters]
+}
+
+
+# Place a cell of the script with its origin at x y, mirrored or flipped if asked
+# Returns the map of a point of the cell into the parent.
+proc place_cell {parent name x y mirror flip} {
     load $name
     select top cell
-    lassign [box values] x1 y1
+    lassign [box values] x1 y1 x2 y2
     load $parent
-    set x [expr {$x + $x1}]
-    set y [expr {$y + $y1}]
-    box [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
+    box [format %.3fum [expr {$x + $x1}]] [format %.3fum [expr {$y + $y1}]] [format %.3fum [expr {$x + $x1}]] [format %.3fum [expr {$y + $y1}]]
     getcell $name
     if {$mirror} {sideways}
+    if {$flip} {upsidedown}
+    return [list $x $y [expr {$mirror ? 2 * $x + $x1 + $x2 : 0}] [expr {$flip ? 2 * $y + $y1 + $y2 : 0}] $mirror $flip]
+}
+proc map_point {map px py} {
+    lassign $map x y mx my mirror flip
+    set qx [expr {$x + $px}]
+    set qy [expr {$y + $py}]
+    if {$mirror} {set qx [expr {$mx - $qx}]}
+    if {$flip} {set qy [expr {$my - $qy}]}
+    return [list $qx $qy]
 }
 
-# Draw a TopVia1 or TopVia2 with a TopMetal1 landing
+# Draw a TopVia1 or TopVia2 with a TopMetal landing
 proc top_via {level x y} {
     if {$level == 5} {
+        rect m5 [expr {$x - 0.5}] [expr {$y - 0.5}] [expr {$x + 0.5}] [expr {$y + 0.5}]
         rect m6 [expr {$x - 1.0}] [expr {$y - 1.0}] [expr {$x + 1.0}] [expr {$y + 1.0}]
         rect via5 [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]
     } else {
+        rect m6 [expr {$x - 1.0}] [expr {$y - 1.0}] [expr {$x + 1.0}] [expr {$y + 1.0}]
         rect m7 [expr {$x - 1.0}] [expr {$y - 1.0}] [expr {$x + 1.0}] [expr {$y + 1.0}]
         rect via6 [expr {$x - 0.95}] [expr {$y - 0.95}] [expr {$x + 0.95}] [expr {$y + 0.95}]
     }
 }
 
-# Stack vias from Metal1 up to Metal5, each one 0.3 um above the last
-proc via_stack {x y} {
-    for {set level 1} {$level <= 4} {incr level} {
-        via $level $x [expr {$y + ($level - 1) * 0.3}]
-    }
-}
+# Rows of transconductors, left to right, with their mirroring
+# The ports of each row's first two cells face each other, and gq sits beside gB,
+# so that X and BP stay short.
+set top_row {g0 1 g1 0 g2 0}
+set bottom_row {gq 1 gb 0 ga 0}
 
-# Transconductors in row order, with their variant, mirroring and the nets on inp inn outp outn sensep sensen iref
-# g0 is mirrored, so that its ports on BP face g1's and BP stays short.
-# gA and gq are mirrored, so that their ports on X face gB's and X stays short.
-set row {
-    g0 loop 1 {inp inn bpdp bpdn bpp bpn if0}
-    g1 loop 0 {lpp lpn bpdn bpdp bpn bpp if1}
-    g2 loop 0 {bpp bpn lpdp lpdn lpp lpn if2}
-    gA loop 1 {xp xn bpdn bpdp bpn bpp ifa}
-    gq q    1 {bpp bpn xdp xdn xp xn igq}
-    gB b    0 {gbp gbn xdn xdp xn xp igb}
-}
-
-# Bus tracks above the row, bottom up
-# Each split pair stands on neighbouring tracks, and a bias net separates the groups.
-set bus_nets {
-    inp vcm inn if0 bpdp bpp if1 lpdp lpp if2 xdp xp gbp
-    ifa bpdn bpn igq lpdn lpn igb xdn xn gbn
-}
+# Bus tracks between each row and the array, from the row toward the array
+# The two sides of a split node stand on neighbouring tracks, for the facing stubs.
+set top_bus {inp if0 inn - vcm - if1 - bpdp bpp - bpdn bpn - if2 - lpdp lpp - lpdn lpn}
+set bottom_bus {gbp xp xdp - vcm - xdn xn gbn - igb - igq - bpdp bpp - bpdn bpn - ifa}
 set bus_pitch 0.8
 set gaps {{bpdp bpp} {bpdn bpn} {lpdp lpp} {lpdn lpn} {xdp xp} {xp gbp} {xdn xn} {xn gbn}}
 
-# Capacitor array, rows bottom up, 4 by 4 units in common centroid inside a ring of dummies
+# Capacitor array, rows bottom up, BP on the outer columns and LP on the inner ones
 set array_nets {
-    {bpp bpn lpp lpn}
-    {lpp lpn bpp bpn}
-    {bpn bpp lpn lpp}
-    {lpn lpp bpn bpp}
-}
-# Slots of the lines in each gap and of the headers
-# Empty slots keep the two sides of a node apart, and two keep BP and LP apart,
-# because a capacitance between BP and LP acts as a conductance and moves Q.
-set header_nets {bpp {} bpn {} {} lpn {} lpp}
-
-# Name the loop variant as its schematic, so that it can be checked alone
-proc cell_name {kind} {
-    return [expr {$kind eq "loop" ? "ota_cell" : "ota_cell_$kind"}]
+    {bpp lpp lpn bpn}
+    {bpn lpn lpp bpp}
+    {bpp lpp lpn bpn}
+    {bpn lpn lpp bpp}
 }
 
-# Draw biquad_net: transconductors, capacitor array, bus and split stubs
+# Lines in the gaps after columns 0, 2 and 4, the drive side of BP passing through
+# Each side takes the inner place in one BP gap and the outer one in the other, so that
+# its straps add up to the same length.
+set gap_lines {0 {bpdp bpdn bpn bpp} 2 {lpp lpn} 4 {bpn bpp}}
+set line_pitch 6.0
+
+# Draw biquad_net: transconductors, capacitor array, buses and split stubs
 proc draw_net {} {
-    global variant row bus_nets bus_pitch gaps array_nets header_nets unit_side x_unit_side ota_ports zone
-    foreach name [array names variant] {
-        lassign $variant($name) wpair rdeg wdeg
-        set ota_size($name) [draw_ota [cell_name $name] $wpair $rdeg $wdeg]
-    }
+    global instances ota_size ota_port_order ota_ports units top_row bottom_row top_bus bottom_bus bus_pitch
+    global gaps array_nets gap_lines line_pitch
     cellname create biquad_net
     load biquad_net
 
-    # lay out the capacitor array
-    set unit [expr {$unit_side + 1.2}]
-    set gap_x 34.0
+    # size the rows
+    foreach {role mirror} [concat $top_row $bottom_row] {
+        set cell [dict get $instances $role cell]
+        lassign $ota_size($cell) width height
+        dict set row_width $role $width
+        set row_height $height
+    }
+    set top_width 0
+    foreach {role mirror} $top_row {set top_width [expr {$top_width + [dict get $row_width $role]}]}
+    set bottom_width 0
+    foreach {role mirror} $bottom_row {set bottom_width [expr {$bottom_width + [dict get $row_width $role]}]}
+
+    # size the array
+    lassign [lindex [dict get $units bpp] 0] unit_w unit_l
+    set unit [expr {$unit_w + 1.2}]
     set gap_y 5.0
-    set pitch_x [expr {$unit + $gap_x}]
-    set pitch_y [expr {$unit + $gap_y}]
-    # Put the second column under the gap before g1, so that the lanes up to the bus pass over no line
-    set ax0 [expr {[lindex $ota_size([lindex $row 1]) 0] + 0.5 - 2 * $pitch_x}]
-    set ay0 10.0
-    set ax1 [expr {$ax0 + 5 * $pitch_x + $unit}]
-    set ay1 [expr {$ay0 + 5 * $pitch_y + $unit}]
+    set x 0
+    for {set c 0} {$c < 6} {incr c} {
+        set column_x($c) $x
+        set lines [expr {[dict exists $gap_lines $c] ? [dict get $gap_lines $c] : {}}]
+        set gap [expr {[llength $lines] ? $line_pitch * ([llength $lines] - 1) + 5.7 : 3.0}]
+        set x [expr {$x + $unit + $gap}]
+    }
+    set array_width [expr {$column_x(5) + $unit}]
+    set array_height [expr {6 * $unit + 5 * $gap_y}]
+    set margin 3.0
+    set width [expr {max($top_width, $bottom_width, $array_width + 14.0) + 2 * $margin}]
+    lassign [lindex [dict get $units xp] 0] x_w x_l
+    set x_side [expr {$x_w + 1.2}]
+
+    # stack the bottom row, its bus, the ring and array, the top bus and the top row
+    set y_bottom_bus [expr {$row_height + 2.0}]
+    set y_cap [expr {$y_bottom_bus + [llength $bottom_bus] * $bus_pitch + 1.0}]
+    set y_ring [expr {$y_cap + $x_side + 2.0}]
+    set ax0 [expr {($width - $array_width) / 2}]
+    set ay0 [expr {$y_ring + 11.5}]
+    set ay1 [expr {$ay0 + $array_height}]
+    set y_top_bus [expr {$ay1 + 5.0}]
+    set y_top_row [expr {$y_top_bus + [llength $top_bus] * $bus_pitch + 4.0}]
+    set height [expr {$y_top_row + $row_height}]
+    foreach c [array names column_x] {set column_x($c) [expr {$column_x($c) + $ax0}]}
+    set k 0
+    foreach net $bottom_bus {
+        if {$net ne "-"} {dict set track bottom $net [expr {$y_bottom_bus + $k * $bus_pitch}]}
+        incr k
+    }
+    set k 0
+    foreach net $top_bus {
+        if {$net ne "-"} {dict set track top $net [expr {$y_top_row - 3.0 - $k * $bus_pitch}]}
+        incr k
+    }
+
+    # place the transconductors
+    # The lower row is flipped, so that its ports also face the array.
+    foreach {row_name row y flip} [list bottom $bottom_row 0 1 top $top_row $y_top_row 0] {
+        set x 0
+        set row_total [expr {$row_name eq "top" ? $top_width : $bottom_width}]
+        set x [expr {($width - $row_total) / 2}]
+        set row_start($row_name) $x
+        foreach {role mirror} $row {
+            set cell [dict get $instances $role cell]
+            lassign $ota_size($cell) ota_width ota_height port_x
+            set map [place_cell biquad_net $cell $x $y $mirror $flip]
+            foreach port [lrange $ota_ports 0 7] net [lrange [dict get $instances $role nets] 0 7] {
+                lassign [map_point $map [dict get $port_x $port] 0.0] px py
+                dict lappend stubs $row_name [list $net $px $py]
+            }
+            set x [expr {$x + $ota_width}]
+        }
+        set row_end($row_name) $x
+    }
+
+    # bring each port down to its bus track on Metal5
+    dict for {row_name list} $stubs {
+        foreach stub $list {
+            lassign $stub net px py
+            set yt [dict get $track $row_name $net]
+            vwire m5 $px $py $yt 0.3
+            via 3 $px $yt above
+            via 4 $px $yt
+            rect m4 [expr {$px - 0.15}] [expr {$yt - 0.3}] [expr {$px + 0.15}] [expr {$yt + 0.3}]
+            dict lappend extent $row_name,$net $px
+            lappend used_x($row_name) [list $px $yt $py]
+        }
+    }
+
+    # shift the array until no line lands next to a port stub
+    set shifts {0}
+    for {set k 1} {$k <= 60} {incr k} {lappend shifts [expr {$k * 0.25}] [expr {-$k * 0.25}]}
+    foreach shift $shifts {
+        set clear 1
+        dict for {gap_column lines} $gap_lines {
+            set slot 0
+            foreach net $lines {
+                set xl [expr {$column_x($gap_column) + $shift + $unit + 2.85 + $line_pitch * $slot}]
+                incr slot
+                foreach row_name {top bottom} {
+                    if {![dict exists $track $row_name $net]} continue
+                    set yt [dict get $track $row_name $net]
+                    foreach used $used_x($row_name) {
+                        lassign $used x y1 y2
+                        if {abs($x - $xl) < 1.0 && $yt > min($y1, $y2) - 1.0 && $yt < max($y1, $y2) + 1.0} {set clear 0}
+                    }
+                }
+            }
+        }
+        if {$clear} break
+    }
+    if {!$clear} {error "biquad_net: every array position puts a line next to a port stub"}
+    set ax0 [expr {$ax0 + $shift}]
+    foreach c [array names column_x] {set column_x($c) [expr {$column_x($c) + $shift}]}
+
+    # draw the array, every bottom plate strapped down to a bar on Metal5
     for {set r 0} {$r < 6} {incr r} {
         for {set c 0} {$c < 6} {incr c} {
-            set x [expr {$ax0 + $c * $pitch_x}]
-            set y [expr {$ay0 + $r * $pitch_y}]
-            place biquad_net c_${r}_$c cap_cmim "w $unit_side l $unit_side" $x $y 0
+            set x $column_x($c)
+            set y [expr {$ay0 + $r * ($unit + $gap_y)}]
+            place biquad_net c_${r}_$c cap_cmim "w $unit_w l $unit_l" $x $y 0
             set cx [expr {$x + $unit / 2}]
             set cy [expr {$y + $unit / 2}]
             set pad [expr {$unit / 2 - 0.8}]
-
-            # tie every bottom plate down to the bar below the array
             rect m5 [expr {$cx - 2.0}] [expr {$y - $gap_y - 0.1}] [expr {$cx + 2.0}] [expr {$y + 0.1}]
-
             if {$r == 0 || $r == 5 || $c == 0 || $c == 5} {
                 # tie a dummy's top plate to its own bottom plate strap
                 set yv [expr {$y - $gap_y / 2}]
                 rect m6 [expr {$cx - 1.0}] [expr {$yv - 1.0}] [expr {$cx + 1.0}] [expr {$cy - $pad + 0.5}]
                 top_via 5 $cx $yv
-            } else {
-                # run a unit's top plate to its net's line in the gap on its left
-                # The two sides of a node swap slots in every other gap, so that their straps are equally long.
-                set net [lindex $array_nets [expr {$r - 1}] [expr {$c - 1}]]
-                set k [lsearch $header_nets $net]
-                set slot [dict get [expr {$c % 2 ? {0 1 2 3 5 4 7 6} : {0 3 2 1 5 6 7 4}}] $k]
-                set xl [expr {$x - $gap_x + 2.84 + 4.0 * $slot}]
-                rect m6 [expr {$xl - 1.0}] [expr {$cy - 1.0}] [expr {$cx - $pad + 0.5}] [expr {$cy + 1.0}]
-                top_via 6 $xl $cy
-                lappend lines($k) [list $xl $cy]
+                continue
             }
-        }
-    }
-    rect m5 [expr {$ax0 - 3.0}] [expr {$ay0 - 7.0}] [expr {$ax1 + 3.0}] [expr {$ay0 - 4.9}]
 
-    # join each net's lines to its header above the array
-    set y_header0 [expr {$ay1 + 4.0}]
-    set y_header_top [expr {$y_header0 + 4.0 * 7}]
-    # Each header runs only over its own lines, because top metal crossing other nets loads BP and LP.
-    # A BP line runs up to the BP- header and an LP line to its own, which gave the most even sides in the extraction.
-    foreach k {0 2 5 7} {
-        set net [lindex $header_nets $k]
-        set yh [expr {$y_header0 + 4.0 * $k}]
-        set y_line_top [expr {$y_header0 + 4.0 * ($k < 4 ? 2 : $k) + 1.0}]
-        set header_y($net) $yh
-        set xs {}
-        foreach line $lines($k) {
-            lassign $line xl cy
-            rect m7 [expr {$xl - 1.0}] [expr {$cy - 1.0}] [expr {$xl + 1.0}] $y_line_top
-            top_via 6 $xl $yh
-            lappend xs $xl
+            # run a unit's top plate to its net's line in the gap beside it
+            set net [lindex $array_nets [expr {$r - 1}] [expr {$c - 1}]]
+            set gap_column [expr {$c == 1 ? 0 : $c == 2 || $c == 3 ? 2 : 4}]
+            set slot [lsearch -exact [dict get $gap_lines $gap_column] $net]
+            if {$slot < 0} {error "biquad_net: no line for $net beside column $c"}
+            set xl [expr {$column_x($gap_column) + $unit + 2.85 + $line_pitch * $slot}]
+            # The two LP columns strap at different heights, because their straps share a gap.
+            set ys [expr {$c == 2 ? $cy + 3.0 : $c == 3 ? $cy - 3.0 : $cy}]
+            if {$c == 1 || $c == 3} {
+                rect m6 [expr {$xl - 1.0}] [expr {$ys - 1.0}] [expr {$cx - $pad + 0.5}] [expr {$ys + 1.0}]
+            } else {
+                rect m6 [expr {$cx + $pad - 0.5}] [expr {$ys - 1.0}] [expr {$xl + 1.0}] [expr {$ys + 1.0}]
+            }
+            top_via 6 $xl $ys
         }
-        set xs [lsort -real $xs]
-        set header_x($net) [list [lindex $xs 0] [lindex $xs end]]
-        rect m6 [expr {[lindex $xs 0] - 1.0}] [expr {$yh - 1.0}] [expr {[lindex $xs end] + 1.0}] [expr {$yh + 1.0}]
     }
+    rect m5 [expr {$ax0 - 3.0}] [expr {$ay0 - 7.0}] [expr {$ax0 + $array_width + 3.0}] [expr {$ay0 - 4.9}]
 
     # ring the array with substrate ties and join the bar to it
-    set rx0 [expr {$ax0 - 5.0}]
-    set rx1 [expr {$ax1 + 5.0}]
-    set ry0 [expr {$ay0 - 9.5}]
-    set ry1 [expr {$ay1 + 1.0}]
+    set rx0 [expr {$ax0 - 6.0}]
+    set rx1 [expr {$ax0 + $array_width + 6.0}]
+    set ry0 $y_ring
+    set ry1 [expr {$ay1 + 2.5}]
     foreach {x1 y1 x2 y2} [list $rx0 $ry0 $rx1 [expr {$ry0 + 2.0}] $rx0 [expr {$ry1 - 2.0}] $rx1 $ry1 \
             $rx0 $ry0 [expr {$rx0 + 2.0}] $ry1 [expr {$rx1 - 2.0}] $ry0 $rx1 $ry1] {
         rect m1 $x1 $y1 $x2 $y2
         tap ptap [expr {$x1 + 0.6}] [expr {$y1 + 0.6}] [expr {$x2 - 0.6}] [expr {$y2 - 0.6}]
     }
     foreach x [list [expr {$rx0 + 1.0}] [expr {$rx1 - 1.0}]] {
-        rect m5 [expr {min($x, $ax0) - 0.5}] [expr {$ay0 - 7.0}] [expr {max($x, $ax1) + 0.5}] [expr {$ay0 - 4.9}]
-        via_stack $x [expr {$ay0 - 6.4}]
+        rect m5 [expr {min($x, $ax0) - 0.5}] [expr {$ay0 - 7.0}] [expr {max($x, $ax0 + $array_width) + 0.5}] [expr {$ay0 - 4.9}]
+        via_stack $x [expr {$ay0 - 6.0}] 5
     }
 
-    # place the transconductors in one row
-    # Leave a gap before g1 for the array lanes and one before gB for the X capacitors,
-    # so that these Metal5 lines pass over no transconductor, and carry the rails across each gap.
-    set lane_gap [dict create g1 19.0 gB 28.0]
-    set y_row [expr {$y_header_top + 5.0}]
-    set x 0.0
-    foreach {name kind mirror nets} $row {
-        lassign $ota_size($kind) width height
-        if {[dict exists $lane_gap $name]} {
-            set lane_x($name) $x
-            set x [expr {$x + [dict get $lane_gap $name]}]
-            rect m1 $lane_x($name) $y_row $x [expr {$y_row + 2.0}]
-            rect m1 $lane_x($name) [expr {$y_row + $height - 2.0}] $x [expr {$y_row + $height}]
-        }
-        place_cell biquad_net [cell_name $kind] $x $y_row $mirror
-        set ota_x($name) $x
-        foreach net [concat $nets vcm] port $ota_ports {
-            set offset [slot_x $port]
-            set xs [expr {$mirror ? $x + $width - $offset : $x + $offset}]
-            lappend stub($net) [list $xs [expr {$y_row + $height - 0.22}]]
-        }
-        set x [expr {$x + $width}]
+    # join the ring to the VSS rail that each row turns toward the array
+    foreach x [list [expr {$rx0 + 1.0}] [expr {$rx1 - 1.0}]] {
+        rect m1 [expr {$x - 1.0}] [expr {$row_height - 2.0}] [expr {$x + 1.0}] $ry0
+        rect m1 [expr {$x - 1.0}] $ry1 [expr {$x + 1.0}] [expr {$y_top_row + 2.0}]
     }
-    set width $x
-    set y_top_row [expr {$y_row + $height}]
 
-    # join the ring to the VSS rail
-    rect m1 [expr {$rx0 + 20.0}] [expr {$ry1 - 1.0}] [expr {$rx0 + 22.0}] [expr {$y_row + 1.0}]
-    rect m1 [expr {$rx1 - 22.0}] [expr {$ry1 - 1.0}] [expr {$rx1 - 20.0}] [expr {$y_row + 1.0}]
-
-    # set the bus tracks
-    set y_bus0 [expr {$y_top_row + 1.5}]
-    set i 0
-    foreach net $bus_nets {
-        set track($net) [expr {$y_bus0 + $i * $bus_pitch}]
-        incr i
-    }
-    set y_top [expr {$track([lindex $bus_nets end]) + 1.5}]
-
-    # bring each transconductor port up to its track
-    foreach net [array names stub] {
-        foreach place $stub($net) {
-            lassign $place xs ys
-            vwire m4 $xs $ys $track($net)
-            via 3 $xs $track($net) above
-            lappend extent($net) $xs
+    # run each line from bus to bus, or from the array to the top bus for LP
+    dict for {gap_column lines} $gap_lines {
+        set slot 0
+        foreach net $lines {
+            set xl [expr {$column_x($gap_column) + $unit + 2.85 + $line_pitch * $slot}]
+            incr slot
+            set ends {}
+            foreach row_name {bottom top} {
+                if {![dict exists $track $row_name $net]} continue
+                set yt [dict get $track $row_name $net]
+                set ye [expr {$row_name eq "top" ? $yt + 2.6 : $yt - 2.6}]
+                top_via 6 $xl $ye
+                rect m6 [expr {$xl - 1.0}] [expr {min($yt, $ye) - 1.0}] [expr {$xl + 1.0}] [expr {max($yt, $ye) + 1.0}]
+                top_via 5 $xl $yt
+                via 4 $xl $yt
+                via 3 $xl $yt above
+                rect m4 [expr {$xl - 0.15}] [expr {$yt - 0.3}] [expr {$xl + 0.15}] [expr {$yt + 0.3}]
+                dict lappend extent $row_name,$net $xl
+                lappend ends $ye
+                lappend landings($row_name) [list $xl $yt $yt]
+                foreach used $used_x($row_name) {
+                    lassign $used px py1 py2
+                    if {abs($px - $xl) < 0.9 && $yt >= min($py1, $py2) - 0.6 && $yt <= max($py1, $py2) + 0.6} {
+                        error "biquad_net: the $net line at [format %.2f $xl] meets a port stub at [format %.2f $px]"
+                    }
+                }
+            }
+            if {[llength $ends] == 1} {lappend ends [expr {$ay0 + $unit + $gap_y + $unit / 2 - 4.0}]}
+            set ends [lsort -real $ends]
+            rect m7 [expr {$xl - 1.0}] [lindex $ends 0] [expr {$xl + 1.0}] [lindex $ends end]
         }
     }
 
-    # run the array headers up to the bus on Metal5, all four lanes equally long
-    set x_lane [expr {$lane_x(g1) + 2.5}]
-    set y_lane_top [expr {max($track(bpp), $track(bpn), $track(lpp), $track(lpn)) + 0.6}]
-    foreach net {bpp bpn lpn lpp} offset {0 4.0 10.0 14.0} {
-        set xl [expr {$x_lane + $offset}]
-        set yt $track($net)
-        vwire m5 $xl $y_header0 $y_lane_top 1.0
-        lassign $header_x($net) hx1 hx2
-        rect m6 [expr {min($xl, $hx1) - 1.0}] [expr {$header_y($net) - 1.0}] [expr {max($xl, $hx2) + 1.0}] [expr {$header_y($net) + 1.0}]
-        top_via 5 $xl $header_y($net)
-        via 3 $xl $yt above
-        via 4 $xl [expr {$yt + 0.3}]
-        lappend extent($net) $xl
-    }
-
-    # place the X capacitors beside gB and run them up to the bus
-    set y_x [expr {$y_row - 16.0}]
-    foreach net {xp xn} offset {1.0 14.5} {
-        set x [expr {$lane_x(gB) + $offset}]
-        place biquad_net c_$net cap_cmim "w $x_unit_side l $x_unit_side" $x $y_x 0
-        set side [expr {$x_unit_side + 1.2}]
-        set cx [expr {$x + $side / 2}]
-        set yv [expr {$y_x + $side + 1.5}]
-        rect m6 [expr {$cx - 1.0}] [expr {$y_x + $side - 1.3}] [expr {$cx + 1.0}] $yv
-        top_via 5 $cx $yv
-        vwire m5 $cx $yv [expr {$track($net) + 0.6}] 1.0
-        via 3 $cx $track($net) above
-        via 4 $cx [expr {$track($net) + 0.3}]
-        lappend extent($net) $cx
-
-        # tie the bottom plate to the VSS rail
-        set xt [expr {$x + $side}]
-        rect m5 [expr {$xt - 0.5}] [expr {$y_x + 1.0}] [expr {$xt + 3.0}] [expr {$y_x + 2.0}]
-        via_stack [expr {$xt + 2.0}] [expr {$y_x + 1.2}]
-        rect m1 [expr {$xt + 1.0}] [expr {$y_x + 1.0}] [expr {$xt + 3.0}] [expr {$y_row + 1.0}]
-    }
+    foreach row_name {top bottom} {lappend used_x($row_name) {*}$landings($row_name)}
 
     # draw the facing stubs of each split pair, one Metal4 space apart
     set bridges {}
     set k 0
     foreach pair $gaps {
         lassign $pair lower upper
-        set base [expr {[string match x* $lower] ? $ota_x(gB) + $zone + 6.0 : $ota_x(g1) + $zone + 8.0}]
-        set xg [expr {$base + 0.8 * ($k % 4)}]
-        lassign [lsort -real [list $track($lower) $track($upper)]] y1 y2
+        set row_name [expr {[dict exists $track top $lower] ? "top" : "bottom"}]
+        set xs [lsort -real [concat [dict get $extent $row_name,$lower] [dict get $extent $row_name,$upper]]]
+        set xg [free_x [lindex $xs 0] [lmap used $used_x($row_name) {lindex $used 0}] 1.5]
+        set y1 [dict get $track $row_name $lower]
+        set y2 [dict get $track $row_name $upper]
+        lassign [lsort -real [list $y1 $y2]] y1 y2
         set ym [expr {($y1 + $y2) / 2}]
         via 3 $xg $y1 above
         via 3 $xg $y2 above
         vwire m4 $xg [expr {$y1 - 0.2}] [expr {$ym - 0.105}] 0.5
         vwire m4 $xg [expr {$ym + 0.105}] [expr {$y2 + 0.2}] 0.5
-        lappend extent($lower) $xg
-        lappend extent($upper) $xg
+        dict lappend extent $row_name,$lower $xg
+        dict lappend extent $row_name,$upper $xg
+        lappend used_x($row_name) [list $xg $y1 $y2]
         lappend bridges [list $xg $ym]
         incr k
     }
 
-    # label every port at the top edge, near the transconductors that use it
-    set label_x [dict create \
-        inp [expr {$lane_x(g1) - $zone}] inn [expr {$lane_x(g1) - $zone - 0.8}] \
-        if0 [expr {$lane_x(g1) - $zone - 1.6}] vcm [expr {$lane_x(g1) - $zone - 2.4}] \
-        if1 [expr {$ota_x(g1) + $zone + 13.0}] if2 [expr {$ota_x(g2) + $zone}] \
-        ifa [expr {$ota_x(gq) - $zone}] igq [expr {$lane_x(gB) - $zone}] igb [expr {$ota_x(gB) + $zone + 17.0}]]
-    set k 0
-    foreach net {bpdp bpp bpdn bpn lpdp lpp lpdn lpn} {
-        dict set label_x $net [expr {$ota_x(g1) + $zone + 0.8 * $k}]
-        incr k
+    # place the X capacitors beside gB's ports, above the bottom bus, clear of the port stubs
+    set span [expr {2 * $x_side + 9.0}]
+    set taken [lmap used $used_x(bottom) {lindex $used 0}]
+    set xs [dict get $extent bottom,xp]
+    set x_cap [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2}]
+    while {1} {
+        set clear 1
+        foreach x $taken {
+            if {$x > $x_cap - 1.5 && $x < $x_cap + $span + 1.5} {set clear 0; break}
+        }
+        if {$clear} break
+        set x_cap [expr {$x_cap + 0.5}]
     }
-    set k 0
-    foreach net {xdp xp gbp xdn xn gbn} {
-        dict set label_x $net [expr {$ota_x(gB) + $zone + 0.8 * $k}]
-        incr k
+    set x_tie [expr {$x_cap + $span - 1.0}]
+    foreach net {xp xn} {
+        set yt [dict get $track bottom $net]
+        place biquad_net c_$net cap_cmim "w $x_w l $x_l" $x_cap $y_cap 0
+        set cx [expr {$x_cap + $x_side / 2}]
+        set cy [expr {$y_cap + $x_side / 2}]
+        rect m6 [expr {$cx - 1.0}] [expr {$cy - 1.0}] [expr {$cx + 1.0}] [expr {$y_cap - 1.5}]
+        top_via 5 $cx [expr {$y_cap - 1.5}]
+        vwire m5 $cx [expr {$y_cap - 1.5}] $yt 0.5
+        via 4 $cx $yt
+        via 3 $cx $yt above
+        rect m4 [expr {$cx - 0.15}] [expr {$yt - 0.3}] [expr {$cx + 0.15}] [expr {$yt + 0.3}]
+        dict lappend extent bottom,$net $cx
+        set x_cap [expr {$x_cap + $x_side + 4.0}]
     }
-    dict for {net xl} $label_x {
-        via 3 $xl $track($net) above
-        vwire m4 $xl $track($net) $y_top
-        port_label $net m4 $xl [expr {$y_top - 0.11}]
-        lappend extent($net) $xl
-        lappend labels $net $xl
-    }
-    port_label vdd m1 0.5 [expr {$y_top_row - 1.0}]
-    port_label vss m1 0.5 [expr {$y_row + 1.0}]
 
-    # draw the bus tracks over the span of their connections
-    foreach net $bus_nets {
-        set xs [lsort -real $extent($net)]
-        hwire m3 $track($net) [expr {[lindex $xs 0] - 0.3}] [expr {[lindex $xs end] + 0.3}] 0.22
+    # tie both bottom plates to the ring on one Metal5 bar
+    set x_first [expr {$x_cap - 2 * ($x_side + 4.0)}]
+    rect m5 [expr {$x_first + 1.0}] [expr {$y_cap + 1.0}] [expr {$x_tie + 0.5}] [expr {$y_cap + 2.0}]
+    rect m5 [expr {$x_tie - 0.5}] [expr {$y_cap + 1.0}] [expr {$x_tie + 0.5}] [expr {$y_ring + 1.0}]
+    via_stack $x_tie [expr {$y_ring + 1.0}] 5
+    rect m1 [expr {min($x_tie, $rx0) - 0.5}] $y_ring [expr {max($x_tie, $rx1) + 0.5}] [expr {$y_ring + 2.0}]
+
+    # label every port at the nearer side edge, X at the end of its track to keep it short
+    foreach row_name {top bottom} {
+        dict for {net yt} [dict get $track $row_name] {
+            set xs [lsort -real [dict get $extent $row_name,$net]]
+            set x1 [expr {[lindex $xs 0] - 0.3}]
+            set x2 [expr {[lindex $xs end] + 0.3}]
+            if {$net eq "vcm"} {
+                set x1 0.0
+            } elseif {![string match *x* $net] && ![string match gb* $net]} {
+                if {$x1 < $width - $x2} {set x1 0.0} else {set x2 $width}
+            }
+            hwire m3 $yt $x1 $x2 0.3
+            if {$net eq "vcm"} continue
+            set xl [expr {$x1 == 0.0 ? 0.3 : $x2 == $width ? $width - 0.3 : $x2 - 0.15}]
+            port_label $net m3 $xl $yt
+            lappend labels $net $xl $yt
+        }
     }
-    puts "layout: drew biquad_net, [format %.1f $width] by [format %.1f $y_top] um"
-    return [list $bridges $labels $y_top $y_top_row $y_row]
+
+    # join the two vcm tracks at the left edge
+    set y1 [dict get $track bottom vcm]
+    set y2 [dict get $track top vcm]
+    vwire m4 0.4 $y1 $y2 0.4
+    via 3 0.4 $y1 above
+    via 3 0.4 $y2 above
+    port_label vcm m4 0.4 [expr {($y1 + $y2) / 2}]
+    lappend labels vcm 0.4 [expr {($y1 + $y2) / 2}]
+
+    # join the VDD rails of the two rows at both side edges on Metal4
+    set y_vdd_bottom 1.0
+    set y_vdd_top [expr {$height - 1.0}]
+    foreach x [list 1.5 [expr {$width - 1.5}]] side {start end} {
+        vwire m4 $x $y_vdd_bottom $y_vdd_top 0.8
+        foreach row_name {bottom top} y [list $y_vdd_bottom $y_vdd_top] {
+            set edge [expr {$side eq "start" ? $row_start($row_name) : $row_end($row_name)}]
+            rect m1 [expr {min($x, $edge) - 0.5}] [expr {$y - 0.8}] [expr {max($x, $edge) + 0.5}] [expr {$y + 0.8}]
+            via_stack $x $y 4
+        }
+    }
+    port_label vdd m1 1.5 $y_vdd_bottom
+    port_label vss m1 [expr {$rx0 + 1.0}] [expr {$ry0 + 1.0}]
+    puts "layout: drew biquad_net, [format %.1f $width] by [format %.1f $height] um, [format %.0f [expr {$width * $height}]] um2"
+    return [list $bridges $labels $width $height $rx0 $ry0]
 }
 
 # Draw biquad_core: biquad_net with its eight gaps bridged
 proc draw_core {} {
-    lassign [draw_net] bridges labels y_top y_top_row y_row
+    lassign [draw_net] bridges labels width height rx0 ry0
     cellname create biquad_core
     load biquad_core
-    place_cell biquad_core biquad_net 0 0
+    place_cell biquad_core biquad_net 0 0 0 0
     foreach bridge $bridges {
         lassign $bridge x y
         rect m4 [expr {$x - 0.25}] [expr {$y - 0.2}] [expr {$x + 0.25}] [expr {$y + 0.2}]
     }
-    foreach {net x} $labels {
-        if {$net in {inp inn bpp bpn lpp lpn if0 if1 if2 ifa igq igb vcm}} {
-            port_label $net m4 $x [expr {$y_top - 0.11}]
+    set done {}
+    foreach {net x y} $labels {
+        if {$net in {inp inn bpp bpn lpp lpn if0 if1 if2 ifa igq igb} && $net ni $done} {
+            port_label $net [expr {$net eq "vcm" ? "m4" : "m3"}] $x $y
+            lappend done $net
         }
     }
-    port_label vdd m1 0.5 [expr {$y_top_row - 1.0}]
-    port_label vss m1 0.5 [expr {$y_row + 1.0}]
+    foreach {net x y} $labels {
+        if {$net eq "vcm"} {port_label vcm m4 $x $y}
+    }
+    port_label vdd m1 1.5 1.0
+    port_label vss m1 [expr {$rx0 + 1.0}] [expr {$ry0 + 1.0}]
+}
+
+# Record the cell of each transconductor instance
+dict for {role entry} $instances {
+    dict set instances $role cell [dict get $variants [dict get $entry parameters]]
 }
 
 # Build both cells and write the GDS
@@ -775,4 +1107,15 @@ load biquad_core
 select top cell
 gds write $out
 puts "layout: wrote $out"
+
+# write the default transconductor apart when the core does not use it
+# extblock.py merges it into the same file, because Magic writes one hierarchy a file.
+set extra [file rootname $out]_extra.gds
+file delete $extra
+if {[lsearch [dict values [dict map {role entry} $instances {dict get $entry cell}]] ota_cell] < 0} {
+    load ota_cell
+    select top cell
+    gds write $extra
+    puts "layout: wrote $extra"
+}
 quit -noprompt
