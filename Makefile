@@ -3,7 +3,7 @@
 PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all logic layout test unit demo crossings clean
+.PHONY: all logic layout test unit demo crossings extraction wiring freq-reach clean
 
 all: logic
 
@@ -16,7 +16,8 @@ build/logic/dulcet_cal.vvp: rtl/dulcet_cal.sv rtl/dulcet_cal_cosim.sv
 layout: build/layout/biquad_core.gds
 
 # Magic leaves the resistor marker out of its GDS, so extblock.py adds it.
-build/layout/biquad_core.gds: layout/biquad_core.tcl layout/extblock.py
+# The layout reads its sizes from the schematic, so a netlist change redraws it.
+build/layout/biquad_core.gds: layout/biquad_core.tcl layout/extblock.py spice/ota_cell.spice spice/biquad_net.spice
 	mkdir -p build/layout
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/biquad_core.tcl
@@ -41,6 +42,21 @@ demo: logic
 # about 3.5 CPU hours, outside CI; the results are recorded in doc/corners.md
 crossings: logic
 	signoff run benches/crossings.toml
+
+# wiring capacitance of the drawn core against its budget
+wiring: layout
+	signoff extract signoff/dulcet_core.toml biquad_net
+	tclsh layout/wiring.tcl build/extracted/biquad_net.spice
+
+# lock code at every combination of devices, passives, supply and temperature, about 8 CPU minutes
+freq-reach:
+	tclsh scripts/freq_reach.tcl
+
+# top_cal and ota_loop on the extraction of the drawn core at the three corners, outside CI;
+# the figures and CPU time are recorded in doc/corners.md
+extraction: logic layout
+	/usr/bin/time -f "extraction: %e s wall, %U s user, %S s system" \
+	  signoff sim benches/extraction.toml top_cal ota_loop --samples 0
 
 clean:
 	rm -rf build

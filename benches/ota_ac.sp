@@ -1,6 +1,6 @@
 transconductor gm and output conductance at 1 MHz
 
-.param iref=0.3625u rdegree=42 wdegree=0.5 wpairs=20
+.param iref=0.3625u rdegree=16 wdegree=0.5 wpairs=20
 
 * supplies
 vsup supply 0 {vdd}
@@ -71,7 +71,7 @@ while index < 11
     alterparam wpairs = 40
   end
   if kinds[index] = 0
-    alterparam rdegree = 42
+    alterparam rdegree = 16
     alterparam wdegree = 0.5
     alterparam wpairs = 20
   end

@@ -19,13 +19,8 @@ rin sin inn 1k
 xcore inp inn bppd bpnd bpp bpn lppd lpnd lpp lpn xpd xnd xp xn gbp gbn
 + if0 if1 if2 ifa igq igb vcm vdd vss biquad_net
 
-* wire loads of the extraction, a side
-cw_bpp bpp vss 275f
-cw_bpn bpn vss 277f
-cw_lpp lpp vss 164f
-cw_lpn lpn vss 165f
-cw_xp xp vss 125f
-cw_xn xn vss 129f
+* wiring of the drawn core on BP, LP and X
+xwires bpp bpn lpp lpn xp xn vss core_wires
 
 * next-stage loads
 cbpp bpp vss 100f

@@ -43,7 +43,7 @@ xdiv refp refn en thp thn t1p t1n t2p t2n t4p t4n vdd vss refdiv
 * input selector into the first transconductor
 xin inp inn thp thn t1p t1n t2p t2n selin selh sel1 sel2 fip fin vdd vss insel
 iref vdd irefnode 0.3625u
-xg0 fip fin o1 o2 irefnode vcm vdd vss ota rdeg=42 wpair=20
+xg0 fip fin o1 o2 irefnode vcm vdd vss ota rdeg=16 wpair=20
 co1 o1 vss 4p
 co2 o2 vss 4p
 ro1 o1 vcm 10meg

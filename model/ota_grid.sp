@@ -30,7 +30,7 @@ while index < length(irefs)
     alterparam wpairs = 40
   end
   if kinds[index] = 0
-    alterparam rdegree = 42
+    alterparam rdegree = 16
     alterparam wdegree = 0.5
     alterparam wpairs = 20
   end

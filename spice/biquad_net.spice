@@ -7,18 +7,21 @@
 + if0 if1 if2 ifa igq igb vcm vdd vss
 
 * input transconductor
-xg0 inp inn bpdp bpdn bpp bpn if0 vcm vdd vss ota_cell rdeg=42 wpair=20
+* The four transconductors on the frequency DAC have 16 squares of degeneration against
+* gq's 42. More compresses gm against the tail, so the frequency DAC must move the tail
+* further for the same spread of R and C. At 42 its range fell short of that spread.
+xg0 inp inn bpdp bpdn bpp bpn if0 vcm vdd vss ota_cell rdeg=16 wpair=20
 
 * loop from LP back to BP, inverted by crossed outputs
-xg1 lpp lpn bpdn bpdp bpn bpp if1 vcm vdd vss ota_cell rdeg=42 wpair=20
+xg1 lpp lpn bpdn bpdp bpn bpp if1 vcm vdd vss ota_cell rdeg=16 wpair=20
 
 * BP to LP
-xg2 bpp bpn lpdp lpdn lpp lpn if2 vcm vdd vss ota_cell rdeg=42 wpair=20
+xg2 bpp bpn lpdp lpdn lpp lpn if2 vcm vdd vss ota_cell rdeg=16 wpair=20
 
 * damping path through X
 * gq runs at half the loop tail, and its degeneration puts Q near 1.4 at Q code 0.
 xgq bpp bpn xdp xdn xp xn igq vcm vdd vss ota_cell rdeg=42 wpair=10
-xga xp xn bpdn bpdp bpn bpp ifa vcm vdd vss ota_cell rdeg=42 wpair=20
+xga xp xn bpdn bpdp bpn bpp ifa vcm vdd vss ota_cell rdeg=16 wpair=20
 
 * gB as a resistor at X, output tied back to its input
 xgb gbp gbn xdn xdp xn xp igb vcm vdd vss ota_cell rdeg=0.1 wdeg=10 wpair=40

@@ -43,15 +43,10 @@ xqdac q5 q4 q3 q2 q1 q0 iqdac igq igb vdd vss qdac
 * signal path
 xinsel inp inn thp thn t1p t1n t2p t2n sin sh s1 s2 finp finn vdd vss insel
 * The core is held as its schematic here, because a whole-circuit run on its extraction
-* takes about an hour. The wire loads are those of the extraction, a side.
+* does not fit CI. Its wiring on BP, LP and X comes from the extraction.
 xcore finp finn bpp bpn bpp bpn lpp lpn lpp lpn xp xn xp xn xp xn
 + if0 if1 if2 ifa igq igb vcm vdd vss biquad_net
-cw_bpp bpp vss 275f
-cw_bpn bpn vss 277f
-cw_lpp lpp vss 164f
-cw_lpn lpn vss 165f
-cw_xp xp vss 125f
-cw_xn xn vss 129f
+xwires bpp bpn lpp lpn xp xn vss core_wires
 
 * detector
 xdiv refp refn cal_en thp thn t1p t1n t2p t2n t4p t4n vdd vss refdiv

@@ -23,8 +23,11 @@ xcasbot pmid pmid vdd vdd sg13_lv_pmos w=40u l=4u ng=40 ; 40 units for half the 
 xcastop pcas pcas pmid vdd sg13_lv_pmos w=40u l=2u ng=40 ; cascode fingers, short for headroom
 
 * fixed part
-xfixed fixed pgate vdd vdd sg13_lv_pmos w=84.67u l=4u ng=85 ; 0.6 of full scale is 84.67 units
-xfixedc sum pcas fixed vdd sg13_lv_pmos w=84.67u l=2u ng=85 ; cascode fingers
+* 80 units, not the 84.67 that put code 0 at 0.4 of code 127, because xsumout sits at a
+* higher drain voltage than xsum at low codes and a lower one at high codes. The output
+* is 2.5% high at code 0 and 1% low at code 127, and the range fell to 2.42 to 1.
+xfixed fixed pgate vdd vdd sg13_lv_pmos w=80u l=4u ng=80
+xfixedc sum pcas fixed vdd sg13_lv_pmos w=80u l=2u ng=80 ; cascode fingers
 
 * bit 6, 64 units
 xswitch6 drain6 f6 sum vss sg13_lv_nmos w=0.15u l=0.13u ; small to keep its gate leakage off the sum

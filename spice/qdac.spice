@@ -4,7 +4,7 @@
 * The gB fixed part is a little smaller than the gq one, so that Q sits below
 * 1.5 at code 0 and passes 10 at code 63 with margin. Both are counted in
 * 1 um fingers of the reference, which carries the input current in 22.7 of them.
-.param wfixq=10.2u wfixb=10.15u
+.param wfixq=14.7u wfixb=14.08u
 
 * input, stacked diodes
 * The units are PMOS because the NMOS needs almost no gate voltage at these
@@ -15,14 +15,14 @@ xintop iin iin ngate vss sg13_lv_nmos w=2u l=16u ng=2 ; biases the NMOS cascode
 * reference for the units
 xref refdrain ngate vss vss sg13_lv_nmos w=2u l=16u ng=2
 xrefc pgate iin refdrain vss sg13_lv_nmos w=2u l=16u ng=2 ; copies of xin and xintop, 1:1
-xpref pgate pgate vdd vdd sg13_lv_pmos w=22.7u l=4u ng=23 ; sets the scale of both outputs
+xpref pgate pgate vdd vdd sg13_lv_pmos w=32.7u l=4u ng=33 ; sets the scale of both outputs
 
 * cascode bias for the units
 * Half the input current runs through a copy of the reference and a cascode,
 * so the units see exactly the drain voltage of the reference.
 xcasn pcas ngate vss vss sg13_lv_nmos w=1u l=16u ; one finger of xin, no cascode needed
-xcasbot pmid pmid vdd vdd sg13_lv_pmos w=11.35u l=4u ng=11 ; half of xpref
-xcastop pcas pcas pmid vdd sg13_lv_pmos w=11.35u l=2u ng=11 ; cascode fingers, short for headroom
+xcasbot pmid pmid vdd vdd sg13_lv_pmos w=16.35u l=4u ng=16 ; half of xpref
+xcastop pcas pcas pmid vdd sg13_lv_pmos w=16.35u l=2u ng=16 ; cascode fingers, short for headroom
 
 * gq output
 xfixedq fixedq pgate vdd vdd sg13_lv_pmos w={2*wfixq} l=4u ng=20 ; twice wfixq, as the units are two fingers
