@@ -184,3 +184,57 @@ it. Where that test or run is not built yet, the row says so, and the gap stands
        the divider is clamped when it is off.
      - ``comparator.cmp_kick_lpf_mv`` with the comparator loaded by the mixer load and the real lowpass (project
        row ``comparator_kick``, at most 10 mV), and the whole-circuit rows over three mismatch samples.
+   * - R24
+     - The one-row floorplan loaded the fold nodes with 29 to 33 fF and X with 125 to 129 fF a side, and raised Q at
+       Q code 63 from 10.8 to 14.3.
+     - serious
+     - The core is redrawn with the capacitor array in the middle, g0, g1 and g2 along its top edge and gA, gq and
+       gB with the X units along its bottom edge, 94,804 um2 in all. The fold nodes carry 20.2 to 22.8 fF, which
+       is still over the 10 fF budget (``layout-wiring`` and ``ota-area`` in ``signoff/pending``).
+     - ``make wiring`` (``layout/wiring.tcl`` on the extraction of ``biquad_net``), signoff's
+       ``biquad_core.area_um2``, and ``q_linearity``, ``q_range_high`` and ``f0_shift_q`` on the extraction at every
+       corner.
+   * - R25
+     - Even 10 fF on a fold node breaks the Q line.
+     - serious
+     - The Q DAC's full scale is set from the extracted Q sweep. Q at code 63 is 10.87, 10.33 and 10.53 at tt,
+       slow_cold and fast_hot on the extraction, and the Q line deviates 8.7 to 9.2% (``core_qsweep``).
+     - ``q_linearity``, ``q_range_low`` and ``q_range_high`` on the extraction at every corner, and
+       ``q_range_high_mismatch`` over 10 samples, which misses at one sample (9.77) and stands in
+       ``signoff/pending``.
+   * - R26
+     - A whole-circuit run on the extraction does not fit CI.
+     - serious
+     - ``top_cal`` and ``ota_loop`` in CI hold the schematic ``biquad_net`` with the extraction's wiring on BP, LP
+       and X in one cell, ``spice/core_wires.spice``. ``benches/extraction.toml`` holds the extracted
+       ``biquad_net`` and an empty ``core_wires`` instead, and ``make extraction`` runs both benches on it.
+     - The record of ``make extraction`` in ``doc/corners.md``.
+   * - R27
+     - X's total capacitance sets both the f0 shift and gB's loop margin.
+     - moderate
+     - X keeps its two 0.1 pF units. With 118 to 123 fF of wiring a side, ``f0_shift_q`` is 3.06 to 3.22% on the
+       extraction and ``follower_stability`` 61.6 deg at fast_hot, so smaller units would break the margin and
+       the f0 shift waits on a shorter X (``dulcet:spec:f0_shift_q`` in ``signoff/pending``).
+     - ``f0_shift_q`` and ``follower_stability`` at every corner and at the crossings.
+   * - R28
+     - Power-up with the reference running aborted at 85 C, with the divider's ladder floating between its off end
+       switches.
+     - serious
+     - Two long PMOS clamps from REFP and REFN to the ladder's centre, gated by the divider's enable in a well of
+       their own, hold the disabled ladder at the reference common mode from zero supply.
+     - Project row ``powerup`` (``benches/powerup.sp``: ramps of 1 and 100 us with the tone running) at every
+       corner, and once at every crossing (``doc/corners.md``).
+   * - R29
+     - The frequency range did not cover every end of the ranges.
+     - serious
+     - The frequency DAC takes the UT ln(K)/R replica of the bias, the loop transconductors have 16 squares of
+       degeneration and the DAC's fixed part is 80 units. The lock code spans 10.7 to 107.5 over the 60
+       combinations of device corner, passives, supply and temperature (``make freq-reach``).
+     - The spread in ``doc/corners.md``, and ``top_cal`` at the two end combinations, ``fs_highv_cold_fastrc`` and
+       ``sf_lowv_hot_slowrc``, in ``benches/crossings.toml``.
+   * - R30
+     - The bias reference's follower loop had no stability bench.
+     - moderate
+     - ``benches/bias_loop.sp`` breaks the loop at the follower's gate by Tian injection. The margin was 27.7 deg at
+       slow_cold, and 0.2 pF from the drain of xn1 to the follower's source raises it to 63.4 deg.
+     - Project row ``bias_loop_stability`` (at least 45 deg) at every corner.

@@ -130,10 +130,30 @@ with the same excess phase as the Q line. The bias start-up at slow_cold (9.7 of
 of the supply ramp, and start-up fires near 0.86 V, about 8 us in. The supply current is held only at tt, where
 it is 45.0 uA, and reaches 49.0 uA at fast_hot. The noise figure is an estimate from .noise on the core alone.
 
-The drawn core passes its own configuration, `signoff/dulcet_core.toml`: zero DRC errors in the kit's deck, an
-LVS match of `ota_cell`, `biquad_net` and `biquad_core`, its f0 reach row at the three corners, and the planted
-layout fault (one BP+ capacitor unit on BP-) caught by LVS. The crossings of the specification's ranges, run once
-outside CI, are recorded in `doc/corners.md`.
+The drawn core is 240.1 by 394.2 um (94,804 um2). The capacitor array stands in the middle, g0, g1 and g2 along
+its top edge, and gq, gB and gA with the two X units along its bottom edge. The script reads every device size
+from `spice/ota_cell.spice` and `spice/biquad_net.spice`, so a netlist change redraws it. The core passes its own
+configuration, `signoff/dulcet_core.toml`: zero DRC errors in the kit's deck, an LVS match of `ota_cell`,
+`biquad_net` and `biquad_core`, its f0 reach row at the three corners, and the planted layout fault (one BP+
+capacitor unit on BP-) caught by LVS.
+
+The wiring of the extraction, a side, was read by `make wiring` (`signoff extract signoff/dulcet_core.toml
+biquad_net`, then `tclsh layout/wiring.tcl`), which sums the extracted capacitors on each node and leaves the MIM
+units out. Only LP meets the plan's budget, and the misses stand in `signoff/pending`.
+
+| Node | + side | - side | Sides apart | Budget |
+|---|---|---|---|---|
+| BP | 272.5 fF | 253.6 fF | 7.2% | 150 fF, 1% |
+| LP | 111.8 fF | 110.7 fF | 0.97% | 150 fF, 1% |
+| X | 123.1 fF | 118.4 fF | 3.9% | 40 fF, 1% |
+| Fold nodes of g0, g1, g2, gA | 20.2 fF | 22.2 fF | 9.7% | 10 fF, 1% |
+| Fold nodes of gB | 20.5 fF | 22.8 fF | 10.5% | 10 fF, 1% |
+| Fold nodes of gq | 20.2 fF | 21.3 fF | 5.3% | 10 fF, 1% |
+
+`spice/core_wires.spice` carries the BP, LP and X figures as the wire loads of `top_cal` and `ota_loop`.
+`make extraction` runs both benches on the extraction of `biquad_net` instead, outside CI, and its record is in
+`doc/corners.md`. The crossings of the specification's ranges and the frequency reach over all 60 combinations of
+their ends, run once outside CI, are recorded there too.
 
 Runs outside CI from earlier revisions are recorded in `doc/design_review.rst` (R7, R13).
 
@@ -143,6 +163,9 @@ Runs outside CI from earlier revisions are recorded in `doc/design_review.rst` (
     make layout     # the drawn core, build/layout/biquad_core.gds
     make demo       # whole-circuit calibration at the typical corner: codes, f0, Q, time and current
     make crossings  # every bench at the crossings of the ranges, about 3.5 CPU hours, recorded in doc/corners.md
+    make freq-reach # the lock code at all 60 combinations of the ranges' ends, about 7 CPU minutes
+    make wiring     # the extracted wiring of the drawn core against its budget
+    make extraction # top_cal and ota_loop on the extracted core at the three corners, outside CI
     make flow       # the OpenROAD flow of the calibration logic alone, about two minutes
     make logic-bench    # the logic's bench around the model and its reset test
     make model-records  # calibration in the model over the detector offset, Qt and corners, into doc/model.md

@@ -5,7 +5,8 @@ dulcet-biquad is signed off at three corners, which `signoff/dulcet.toml` takes 
 1.32 V, 85 C, fast passives). The specification's ranges of supply and temperature, with the kit's device and
 passive corners, also allow crossings of these, where device, passive, supply and temperature extremes do not
 move together. The crossings below were each run once, outside CI, with each block's shortest bench and the
-whole-circuit bench. Every figure is from the schematic with estimated wire loads.
+whole-circuit bench. The core rows simulate the extraction of the drawn core, and every other figure the
+schematic with estimated wire loads.
 
 ## Crossings
 
@@ -38,63 +39,150 @@ part of `make test`.
 
 ## Results
 
-The block benches at every crossing gave the figures below. A row with no limit is printed for the record.
-`cm_offset_mv` is the largest distance of the BP, LP or X common mode from VCM in the operating points of
-`ota_loop`, which include Q code 63, where gB's common-mode loop sets X.
+The rows below were run on commit bf95bf5 at every crossing. The core rows come from
 
-| Block | Bench and figure | Unit | Limit | ss_cold_fastrc | ff_cold_slowrc | ff_lowv_hot | sf_lowv_cold | sf_highv_hot | fs_lowv_cold | fs_highv_hot |
-|---|---|---|---|---|---|---|---|---|---|---|
-| ota | `ota_ac` node_loss_pct | % | at most 1 | 0.6279 | 0.4039 | 0.7331 | 0.6055 | 0.6409 | 0.5563 | 0.601 |
-| biquad_core | `ota_loop` cmfb_pm_deg | deg | at least 45 | 64.71 | 71.34 | 68.31 | 67.15 | 65.74 | 69.81 | 67.51 |
-| biquad_core | `ota_loop` follower_pm_deg | deg | at least 60 | 61.47 | 63.03 | 65.94 | 62.42 | 64.58 | 63.13 | 65.08 |
-| biquad_core | `ota_loop` cm_offset_mv | mV | none | 33.32 | 18.22 | 56.79 | 27.45 | 23.65 | 40.81 | 32.36 |
-| biquad_core | `core_qsweep` fcode_1mhz | code | none | 9 | 98 | 60 | 51 | 89 | 55 | 94 |
-| biquad_core | `core_qsweep` q_code0 | Q | at most 1.5 | 1.446 | 1.41 | 1.393 | 1.421 | 1.391 | 1.409 | 1.394 |
-| biquad_core | `core_qsweep` q_code63 | Q | at least 10 | 11.84 | 11.31 | 9.984 | 11.51 | 9.91 | 11.15 | 9.681 |
-| biquad_core | `core_qsweep` q_line_dev_pct | % | at most 10 | 18.43 | 13.07 | 7.165 | 15.14 | 7.243 | 11.53 | 7.039 |
-| biquad_core | `core_qsweep` f0_shift_pct | % | at most 3 | 1.577 | 1.835 | 1.747 | 1.758 | 1.922 | 1.804 | 1.721 |
-| bias | `bias_start` t_start_us | us | at most 10 | 9.718 | 6.714 | 4.218 | 8.109 | 4.928 | 8.391 | 5.275 |
-| bias | `bias_start` ibias_ua | uA | none | 0.2271 | 0.1508 | 0.172 | 0.1917 | 0.175 | 0.175 | 0.1641 |
-| fdac | `dac` fdac_dnl_lsb | LSB | at most 0.5 | 0.01765 | 0.01705 | 0.02268 | 0.01481 | 0.01779 | 0.01576 | 0.01926 |
-| qdac | `dac` qdac_dnl_lsb | LSB | at most 0.5 | 9.958e-05 | 0.0004873 | 0.001634 | 0.0002845 | 0.0002797 | 0.0001511 | 0.0003181 |
-| refdiv | `selectors` ratio_err_pct | % | at most 0.5 | 0.2276 | 0.02831 | 0.043 | 0.1295 | 0.03501 | 0.06547 | 0.02884 |
-| insel | `selectors` insel_ron_kohm | kOhm | at most 20 | 9.006 | 0.4567 | 0.7943 | 2.402 | 0.579 | 2.409 | 0.5715 |
-| detsel | `selectors` detsel_load_ff | fF | at most 12 | 0.242 | 1.981 | 2.125 | 0.5266 | 1.854 | 1.812 | 1.35 |
-| mixer | `mixer` mixer_gain | V/V | at least 5 | 10.97 | 9.952 | 6.152 | 10.49 | 7.158 | 9.835 | 6.872 |
-| comparator | `comparator` cmp_min_uv | uV | at most 50 | 20 | 20 | 20 | 20 | 20 | 20 | 20 |
-| comparator | `comparator` cmp_kick_lpf_mv | mV | at most 10 | 1.634 | 2.165 | 2.063 | 1.731 | 2.455 | 1.59 | 2.272 |
+    signoff sim benches/crossings.toml core_qsweep --samples 0 -j 4
 
-`top_cal` ran the whole circuit through calibration at three crossings. Each column was made by
-`signoff sim benches/crossings.toml top_cal --corner CROSSING` with the crossing named at its head.
+on the extraction of the drawn core (9.4 CPU minutes in all), and the other rows from
 
-| Figure | Limit | ss_cold_fastrc | ff_cold_slowrc | sf_lowv_cold |
-|---|---|---|---|---|
-| Frequency and Q codes after calibration | | 13, 16 | aborted | 56, 17 |
-| fcode_margin | at least 8 | 13 | aborted | 56 |
-| f0 error | at most 4% | 1.61% | aborted | 1.24% |
-| Q error, Qt = 4 | at most 15% (stretch 8%) | 3.75% | aborted | 1.11% |
-| Time from enable to CAL_DONE | at most 350 us | 320.5 us | aborted | 320.5 us |
-| Supply current after calibration | | 36.6 uA | aborted | 39.7 uA |
+    signoff sim benches/crossings.toml ota_ac ota_loop core_qsweep bias_start bias_loop dac selectors mixer comparator powerup --samples 0 -j 3
+
+on the schematic with the wire loads of `spice/core_wires.spice` (57 CPU minutes for the nine crossings, of which
+`powerup` takes about 3 a crossing).
+
+| Row | Unit | Netlist | ss_cold_fastrc | ff_cold_slowrc | fs_highv_cold_fastrc | sf_lowv_hot_slowrc | ff_lowv_hot | sf_lowv_cold | sf_highv_hot | fs_lowv_cold | fs_highv_hot |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| `f0_shift_q` | % | extracted | 2.904 | 3.233 | 2.818 | 3.653 | 3.366 | 3.004 | 3.34 | 3.042 | 3.327 |
+| `q_range_low` |  | extracted | 1.48 | 1.419 | 1.505 | 1.354 | 1.408 | 1.434 | 1.404 | 1.433 | 1.415 |
+| `q_range_high` |  | extracted | 11.64 | 12.56 | 13.21 | 9.104 | 9.934 | 11.8 | 9.936 | 11.07 | 9.422 |
+| `q_linearity` | % | extracted | 16.44 | 25.6 | 32.05 | 14.27 | 11.54 | 18.05 | 10.46 | 10.73 | 13.01 |
+| `node_loss` | % | schematic | 0.5243 | 0.323 | 0.3361 | 0.7271 | 0.635 | 0.4977 | 0.5361 | 0.4595 | 0.505 |
+| `cmfb_stability` | deg | schematic | 73.79 | 78.64 | 76.19 | 75.65 | 76.37 | 75.52 | 74.46 | 77.63 | 75.76 |
+| `follower_stability` | deg | schematic | 66.62 | 66.59 | 63.55 | 72.03 | 69.61 | 67.42 | 70.76 | 68.79 | 70.8 |
+| `bias_startup` | us | schematic | 8.223 | 7.102 | 6.517 | 4.973 | 3.867 | 7.109 | 4.348 | 7.68 | 4.07 |
+| `fdac_dnl` | LSB | schematic | 0.01808 | 0.01788 | 0.01684 | 0.01854 | 0.02155 | 0.01587 | 0.01886 | 0.0167 | 0.01987 |
+| `qdac_dnl` | LSB | schematic | 7.692e-05 | 0.0005569 | 0.000259 | 0.000249 | 0.002133 | 0.0002433 | 0.0003206 | 0.0001278 | 0.0004098 |
+| `tap_ratio` | % | schematic | 0.2285 | 0.02943 | 0.03178 | 0.07335 | 0.04357 | 0.1303 | 0.03567 | 0.06634 | 0.02955 |
+| `insel_resistance` | kOhm | schematic | 9.006 | 0.4567 | 0.6946 | 1.381 | 0.7943 | 2.402 | 0.579 | 2.409 | 0.5715 |
+| `detsel_load` | fF | schematic | 0.242 | 1.981 | 2.442 | 1.803 | 2.125 | 0.5266 | 1.854 | 1.812 | 1.35 |
+| `mixer_gain` |  | schematic | 10.97 | 9.948 | 10.38 | 6.735 | 6.066 | 10.49 | 7.107 | 9.833 | 6.766 |
+| `comparator_resolution` | uV | schematic | 20 | 20 | 20 | 20 | 20 | 20 | 20 | 20 | 20 |
+| `comparator_kick` | mV | schematic | 1.634 | 2.165 | 2.235 | 1.79 | 2.063 | 1.731 | 2.455 | 1.59 | 2.272 |
+| `bias_loop_stability` | deg | schematic | 63.54 | 64.09 | 64.54 | 74.34 | 86.33 | 63.3 | 73.78 | 65.22 | 81.21 |
+| `powerup` |  | schematic | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+
+`top_cal` ran the whole circuit through calibration at eight crossings, each with
+`signoff sim benches/crossings.toml top_cal --corner CROSSING --samples 0` on commit bf95bf5, 15 to 18 CPU
+minutes a run.
+
+| Crossing | Locked | Codes f, Q | fcode_margin | f0 error | Q error, Qt = 4 | Supply current |
+|---|---|---|---|---|---|---|
+| fs_highv_cold_fastrc | 1 | 15, 23 | 15 | 1.86% | 1.57% | 31.6 uA |
+| sf_lowv_hot_slowrc | 1 | 113, 27 | 14 | 0.23% | 1.71% | 45.8 uA |
+| ff_cold_slowrc | 1 | 78, 22 | 49 | 1.99% | 0.73% | 32.9 uA |
+| ff_lowv_hot | 1 | 30, 26 | 30 | 0.62% | 0.03% | 40.8 uA |
+| sf_highv_hot | 1 | 58, 26 | 58 | 0.68% | 1.65% | 42.2 uA |
+| fs_lowv_cold | 1 | 54, 24 | 54 | 1.59% | 0.34% | 32.9 uA |
+| fs_highv_hot | 1 | 46, 27 | 46 | 0.84% | 0.82% | 42.7 uA |
+| ss_cold_fastrc | aborted | | | | | |
+
+Every run that finished took 320.5 us from enable to CAL_DONE. The two ends of the frequency code,
+fs_highv_cold_fastrc and sf_lowv_hot_slowrc, lock 15 and 14 codes inside the DAC's ends.
+
+## Frequency reach
+
+The frequency DAC must reach 1 MHz with at least 8 codes to spare at either end wherever the specification's
+ranges meet. `make freq-reach` (scripts/freq_reach.tcl) runs the core's shortest AC bench, `benches/freq_reach.sp`,
+on the schematic at every combination of device corner (tt, ss, ff, sf, fs), passives (typical, wcs, bcs), supply
+(1.08 and 1.32 V) and temperature (0 and 85 C), 60 in all. The bench holds the wiring budget on BP and LP (150 fF
+a side) and on X (40 fF), runs the loop tails at 0.6, 1 and 1.5 of nominal, and `benches/freq_reach_dac.sp` reads
+the DAC's output at codes 0 and 127 from the bias. The lock code is interpolated from ln f0 against ln tail. The
+table below is the script's output, pasted unchanged from its run on commit bf95bf5 (131 s wall on three cores,
+388 CPU s).
+
+The lock code spans 10.7 (fs, fast passives, 1.32 V, 0 C) to 107.5 (sf, slow passives, 1.08 V, 85 C), so every
+combination locks at least 10.7 codes inside either end. 100 fF more on BP and LP moves the lock by 2.9 to 5.7
+codes, and the drawn core carries up to 272 fF on BP, so the whole circuit locks a few codes higher than the
+sweep. Before the frequency DAC took the UT ln(K)/R replica of the bias and the loop degeneration was cut to 16
+squares, the same sweep spanned codes 3.4 to 223.7 and 18 combinations missed.
+
+| Combination | Devices | Passives | Supply (V) | Temperature (C) | f0 at nominal tail (MHz) | DAC code 0 (uA) | DAC code 127 (uA) | Tail for 1 MHz (x nominal) | Lock code | Codes for +100 fF on BP, LP | Result |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt_typrc_lowv_cold | tt | typical | 1.08 | 0 | 1.3667 | 0.1466 | 0.3669 | 0.664 | 54.1 | +4.0 | pass |
+| tt_typrc_lowv_hot | tt | typical | 1.08 | 85 | 1.1378 | 0.1795 | 0.4460 | 0.840 | 59.5 | +4.5 | pass |
+| tt_typrc_highv_cold | tt | typical | 1.32 | 0 | 1.4511 | 0.1488 | 0.3722 | 0.610 | 41.2 | +3.7 | pass |
+| tt_typrc_highv_hot | tt | typical | 1.32 | 85 | 1.2041 | 0.1819 | 0.4518 | 0.776 | 46.8 | +4.1 | pass |
+| tt_slowrc_lowv_cold | tt | wcs | 1.08 | 0 | 1.2308 | 0.1331 | 0.3330 | 0.755 | 89.3 | +4.8 | pass |
+| tt_slowrc_lowv_hot | tt | wcs | 1.08 | 85 | 1.0272 | 0.1630 | 0.4048 | 0.963 | 97.8 | +5.4 | pass |
+| tt_slowrc_highv_cold | tt | wcs | 1.32 | 0 | 1.3057 | 0.1350 | 0.3378 | 0.695 | 73.1 | +4.4 | pass |
+| tt_slowrc_highv_hot | tt | wcs | 1.32 | 85 | 1.0862 | 0.1652 | 0.4102 | 0.890 | 81.7 | +5.0 | pass |
+| tt_fastrc_lowv_cold | tt | bcs | 1.08 | 0 | 1.5309 | 0.1633 | 0.4085 | 0.581 | 24.5 | +3.4 | pass |
+| tt_fastrc_lowv_hot | tt | bcs | 1.08 | 85 | 1.2713 | 0.1998 | 0.4964 | 0.729 | 27.6 | +3.7 | pass |
+| tt_fastrc_highv_cold | tt | bcs | 1.32 | 0 | 1.6270 | 0.1657 | 0.4145 | 0.535 | 14.3 | +3.0 | pass |
+| tt_fastrc_highv_hot | tt | bcs | 1.32 | 85 | 1.3463 | 0.2025 | 0.5030 | 0.674 | 17.7 | +3.4 | pass |
+| ss_typrc_lowv_cold | ss | typical | 1.08 | 0 | 1.3237 | 0.1476 | 0.3695 | 0.694 | 59.5 | +4.2 | pass |
+| ss_typrc_lowv_hot | ss | typical | 1.08 | 85 | 1.1076 | 0.1811 | 0.4504 | 0.872 | 63.6 | +4.6 | pass |
+| ss_typrc_highv_cold | ss | typical | 1.32 | 0 | 1.4137 | 0.1500 | 0.3755 | 0.633 | 44.8 | +3.8 | pass |
+| ss_typrc_highv_hot | ss | typical | 1.32 | 85 | 1.1772 | 0.1837 | 0.4567 | 0.801 | 49.7 | +4.2 | pass |
+| ss_slowrc_lowv_cold | ss | wcs | 1.08 | 0 | 1.1926 | 0.1340 | 0.3355 | 0.789 | 95.9 | +5.0 | pass |
+| ss_slowrc_lowv_hot | ss | wcs | 1.08 | 85 | 1.0002 | 0.1645 | 0.4090 | 1.000 | 102.8 | +5.6 | pass |
+| ss_slowrc_highv_cold | ss | wcs | 1.32 | 0 | 1.2724 | 0.1361 | 0.3408 | 0.721 | 77.6 | +4.5 | pass |
+| ss_slowrc_highv_hot | ss | wcs | 1.32 | 85 | 1.0623 | 0.1668 | 0.4146 | 0.919 | 85.3 | +5.0 | pass |
+| ss_fastrc_lowv_cold | ss | bcs | 1.08 | 0 | 1.4821 | 0.1642 | 0.4112 | 0.607 | 28.8 | +3.5 | pass |
+| ss_fastrc_lowv_hot | ss | bcs | 1.08 | 85 | 1.2371 | 0.2015 | 0.5009 | 0.757 | 30.9 | +3.8 | pass |
+| ss_fastrc_highv_cold | ss | bcs | 1.32 | 0 | 1.5844 | 0.1670 | 0.4181 | 0.554 | 17.2 | +3.1 | pass |
+| ss_fastrc_highv_hot | ss | bcs | 1.32 | 85 | 1.3159 | 0.2044 | 0.5084 | 0.696 | 20.0 | +3.4 | pass |
+| ff_typrc_lowv_cold | ff | typical | 1.08 | 0 | 1.4098 | 0.1437 | 0.3595 | 0.637 | 51.2 | +3.9 | pass |
+| ff_typrc_lowv_hot | ff | typical | 1.08 | 85 | 1.1719 | 0.1739 | 0.4301 | 0.803 | 58.2 | +4.5 | pass |
+| ff_typrc_highv_cold | ff | typical | 1.32 | 0 | 1.4897 | 0.1459 | 0.3648 | 0.590 | 39.4 | +3.6 | pass |
+| ff_typrc_highv_hot | ff | typical | 1.32 | 85 | 1.2355 | 0.1767 | 0.4371 | 0.745 | 45.6 | +4.1 | pass |
+| ff_slowrc_lowv_cold | ff | wcs | 1.08 | 0 | 1.2691 | 0.1304 | 0.3262 | 0.724 | 85.6 | +4.7 | pass |
+| ff_slowrc_lowv_hot | ff | wcs | 1.08 | 85 | 1.0575 | 0.1578 | 0.3900 | 0.924 | 96.8 | +5.5 | pass |
+| ff_slowrc_highv_cold | ff | wcs | 1.32 | 0 | 1.3399 | 0.1325 | 0.3314 | 0.671 | 70.6 | +4.3 | pass |
+| ff_slowrc_highv_hot | ff | wcs | 1.32 | 85 | 1.1142 | 0.1605 | 0.3967 | 0.857 | 80.7 | +5.0 | pass |
+| ff_fastrc_lowv_cold | ff | bcs | 1.08 | 0 | 1.5798 | 0.1601 | 0.4005 | 0.558 | 22.2 | +3.3 | pass |
+| ff_fastrc_lowv_hot | ff | bcs | 1.08 | 85 | 1.3098 | 0.1936 | 0.4794 | 0.696 | 26.0 | +3.7 | pass |
+| ff_fastrc_highv_cold | ff | bcs | 1.32 | 0 | 1.6708 | 0.1624 | 0.4061 | 0.517 | 13.0 | +3.0 | pass |
+| ff_fastrc_highv_hot | ff | bcs | 1.32 | 85 | 1.3819 | 0.1966 | 0.4867 | 0.645 | 16.3 | +3.4 | pass |
+| sf_typrc_lowv_cold | sf | typical | 1.08 | 0 | 1.3413 | 0.1438 | 0.3599 | 0.682 | 60.9 | +4.2 | pass |
+| sf_typrc_lowv_hot | sf | typical | 1.08 | 85 | 1.1208 | 0.1743 | 0.4332 | 0.858 | 67.1 | +4.7 | pass |
+| sf_typrc_highv_cold | sf | typical | 1.32 | 0 | 1.4287 | 0.1460 | 0.3654 | 0.625 | 46.7 | +3.8 | pass |
+| sf_typrc_highv_hot | sf | typical | 1.32 | 85 | 1.1888 | 0.1767 | 0.4390 | 0.791 | 53.3 | +4.3 | pass |
+| sf_slowrc_lowv_cold | sf | wcs | 1.08 | 0 | 1.2082 | 0.1305 | 0.3266 | 0.776 | 97.7 | +5.1 | pass |
+| sf_slowrc_lowv_hot | sf | wcs | 1.08 | 85 | 1.0119 | 0.1580 | 0.3927 | 0.984 | 107.5 | +5.7 | pass |
+| sf_slowrc_highv_cold | sf | wcs | 1.32 | 0 | 1.2856 | 0.1330 | 0.3330 | 0.711 | 79.3 | +4.5 | pass |
+| sf_slowrc_highv_hot | sf | wcs | 1.32 | 85 | 1.0726 | 0.1602 | 0.3980 | 0.907 | 90.0 | +5.2 | pass |
+| sf_fastrc_lowv_cold | sf | bcs | 1.08 | 0 | 1.5021 | 0.1601 | 0.4007 | 0.598 | 29.9 | +3.5 | pass |
+| sf_fastrc_lowv_hot | sf | bcs | 1.08 | 85 | 1.2521 | 0.1942 | 0.4828 | 0.746 | 33.5 | +3.9 | pass |
+| sf_fastrc_highv_cold | sf | bcs | 1.32 | 0 | 1.6015 | 0.1626 | 0.4069 | 0.548 | 18.7 | +3.2 | pass |
+| sf_fastrc_highv_hot | sf | bcs | 1.32 | 85 | 1.3290 | 0.1969 | 0.4893 | 0.688 | 22.7 | +3.5 | pass |
+| fs_typrc_lowv_cold | fs | typical | 1.08 | 0 | 1.3928 | 0.1486 | 0.3719 | 0.645 | 48.6 | +3.9 | pass |
+| fs_typrc_lowv_hot | fs | typical | 1.08 | 85 | 1.1560 | 0.1834 | 0.4552 | 0.820 | 53.2 | +4.3 | pass |
+| fs_typrc_highv_cold | fs | typical | 1.32 | 0 | 1.4749 | 0.1508 | 0.3771 | 0.596 | 36.6 | +3.5 | pass |
+| fs_typrc_highv_hot | fs | typical | 1.32 | 85 | 1.2208 | 0.1859 | 0.4613 | 0.759 | 41.2 | +4.0 | pass |
+| fs_slowrc_lowv_cold | fs | wcs | 1.08 | 0 | 1.2541 | 0.1349 | 0.3375 | 0.735 | 82.4 | +4.7 | pass |
+| fs_slowrc_lowv_hot | fs | wcs | 1.08 | 85 | 1.0433 | 0.1667 | 0.4135 | 0.942 | 89.9 | +5.2 | pass |
+| fs_slowrc_highv_cold | fs | wcs | 1.32 | 0 | 1.3268 | 0.1368 | 0.3422 | 0.678 | 67.4 | +4.2 | pass |
+| fs_slowrc_highv_hot | fs | wcs | 1.32 | 85 | 1.1011 | 0.1690 | 0.4192 | 0.872 | 74.7 | +4.8 | pass |
+| fs_fastrc_lowv_cold | fs | bcs | 1.08 | 0 | 1.5605 | 0.1655 | 0.4139 | 0.565 | 20.1 | +3.2 | pass |
+| fs_fastrc_lowv_hot | fs | bcs | 1.08 | 85 | 1.2918 | 0.2039 | 0.5062 | 0.711 | 22.6 | +3.6 | pass |
+| fs_fastrc_highv_cold | fs | bcs | 1.32 | 0 | 1.6539 | 0.1679 | 0.4199 | 0.522 | 10.7 | +2.9 | pass |
+| fs_fastrc_highv_hot | fs | bcs | 1.32 | 85 | 1.3652 | 0.2067 | 0.5130 | 0.659 | 13.3 | +3.3 | pass |
 
 ## Misses
 
-Q at Q code 63 moves with temperature and with the bias current, and the Q rows miss at the crossings where
-these move apart from the passives. gB has no degeneration, so its transconductance follows the tail over UT,
-while gq's rppd degeneration makes its transconductance follow its tail less. At a fixed gq tail, Q at code 63
-falls by about 7% from cold to hot, and it rises with the tail. At the locked corners the Q DAC takes half of its
-current from the part of the bias that rises with temperature, which holds Q at code 63 between 10.16 and 10.80
-(`signoff sim signoff/dulcet.toml core_qsweep --corner CORNER` at tt, slow_cold and fast_hot). At the crossings the bias current no longer follows temperature in the same way. The cold
-crossings reach 11.15 to 11.84 at code 63 and miss `q_linearity` (11.5% to 18.4% against 10%), and the hot
-crossings at typical or fast passives fall to 9.68 to 9.98 and miss `q_range_high` (at least 10). The fix is a gq
-whose degeneration ratio matches gB's, so that Q is a ratio of currents alone, and it is not made. Calibration
-still lands Q within 1.1% and 3.8% of Qt = 4 at the two crossings where `top_cal` ran.
+The Q rows miss at the crossings on the extraction. Q at code 63 runs from 9.10 to 13.21 and the Q line deviates
+10.5 to 32.1%, against 10.33 to 10.87 and 8.7 to 9.2% at the three locked corners. The Q DAC's full scale is set
+from the extraction at the locked corners, and Q at code 63 still moves with temperature and bias current where
+these move apart from the passives, because gq's rppd degeneration makes its transconductance follow its tail
+less than gB's does. The fix is a gq whose degeneration ratio matches gB's, and it is not made. `f0_shift_q` is
+2.82 to 3.65% against its 3% limit, as it is at the locked corners, because X carries about 120 fF of wiring a
+side. Calibration still lands Q within 1.8% of Qt = 4 at every crossing where `top_cal` finished.
 
-At ff_lowv_hot, X sits 57 mV above VCM at Q code 63. No row limits it.
-
-`top_cal` at ff_cold_slowrc stopped at 71.5 us with a vanishing time step at a comparator strobe, so its whole-circuit
-rows have no figure there. The run must be repeated once the comparator is settled.
+`top_cal` at ss_cold_fastrc stopped at 324.5 us with a vanishing time step, 4 us after CAL_DONE, while the
+detector and divider power down. The same class of stop was met after power-down before (doc/failures.md).
 
 ## Not run
 
-`top_cal` was not run at ff_lowv_hot, sf_highv_hot, fs_lowv_cold and fs_highv_hot. The detector's mismatch
-benches (`detector`, `detector_qpass`) were not run at any crossing, and neither were `core_hd3` and `core_noise`.
+The detector's mismatch benches (`detector`, `detector_qpass`), `core_hd3` and `core_noise` were not run at any
+crossing.

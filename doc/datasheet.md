@@ -62,8 +62,9 @@ With EN low the whole IP is powered down, so EN must stay high while you use the
 | 10 | 8 | divider tap T½ (5 mVpp) |
 | 11 | 4 (reserved) | divider tap T1 |
 
-On the drawn core, excess phase in the transconductors raises Q at the upper Q codes, so Q is not a straight
-line in QCODE. The bandpass plot below gives the codes that were measured for Q = 2, 4 and 8 at the typical
+On the drawn core, excess phase in the transconductors raises Q at the upper Q codes, so Q bends up from a
+straight line in QCODE. The Q DAC's full scale is set from the drawn core's Q sweep, which keeps the bend within
+10% of the line. The bandpass plot below gives the codes that were measured for Q = 2, 4 and 8 at the typical
 corner. The calibration measures Q directly, so the result is not affected by this.
 
 ## Calibration
@@ -175,9 +176,10 @@ detector is powered down after calibration.
 
 ![Layout of biquad_core](biquad_core.png)
 
-The drawn core stands the six transconductors in one row (g0, g1, g2, gA, gq and gB from left to right) under
-their bus tracks, with the two 0.1 pF units of X beside gq and gB. Below the row, the sixteen 1 pF units of BP and
-LP stand 4 by 4 in common centroid inside a ring of dummy units. The picture is made by `layout/picture.py`
+The drawn core, 240.1 by 394.2 um, stands the sixteen 1 pF units of BP and LP in the middle, 4 by 4 in common
+centroid inside a ring of dummy units. The main loop g0, g1 and g2 stands along the array's top edge, and gq, gB
+and gA with the two 0.1 pF units of X along its bottom edge. BP reaches both rows through the array's outer
+columns and LP the top row through its centre. The picture is made by `layout/picture.py`
 from the layout that `make layout` builds.
 
 ## Figures

@@ -274,4 +274,45 @@ to 86 nA peak of the 1 MHz tone (29 nA before).
 at slow_cold, at crossings of 0.78 and 0.97 MHz. A 0.5 nA step into the drain of the input device rang at about
 0.85 MHz for 5 us at slow_cold. The pole at that drain and the pole at the follower's source, which carries about
 190 um2 of gate behind the follower's small transconductance, lie close together.
+Fix: 0.2 pF from the drain of xn1 to the follower's source splits the two poles. `bias_loop` then gives 66.8,
+63.4 and 85.9 degrees at tt, slow_cold and fast_hot, and `bias_start` 7.9, 8.4 and 3.2 us.
 
+
+## Compact core drawing
+The first compact drawing failed DRC and LVS in several ways. Magic names a generated device cell by a short hash
+of its parameters, and two parameter sets got the same name, so the second was drawn into the first. The script
+now tags a colliding name. Instance names built from a whole dictionary made `select cell` fail silently, so
+flipped rows were not flipped. A resistor chain ran the sense resistor backwards and put both ends of rsn on cms,
+which LVS caught once the chain turned each segment to start where the last one ended. The generator's Metal2
+pads along long gates broke the Metal2 spacing to the drain straps, so devices are drawn without gate vias and
+each gate gets its own. Resistor segments 0.6 um apart broke the EXTBlock spacing and now stand 0.75 um apart.
+The two LP straps met in their shared gap until the inner columns were strapped at different heights.
+With one track order, `core_ac` found no operating point on the extraction at tt, while a netlist with the same
+connections and another order converged in about 4 minutes. The operating point of the extracted core is fragile,
+so every core bench starts BP and LP at mid supply.
+
+## Wiring budget missed by the compact drawing
+The compact drawing cut the fold nodes from about 30 fF to 20.2 to 22.8 fF a side and LP to 111 fF, but left BP at
+254 to 272 fF and X at 118 to 123 fF, with the two sides of BP, X and the fold nodes 3.9 to 10.5% apart. BP runs
+long bus tracks and TopMetal2 lines beside the bottom plates of the array, and X runs long Metal5 port lines
+inside gq, gA and gB. The OTA cell is 5,399 um2, mostly its two track channels and 44 sense-resistor segments.
+The misses stand in `signoff/pending`.
+
+## Frequency code off the ends of the DAC
+At the ends of the specification's ranges the lock code ran from 3.4 to 223.7 (`make freq-reach`), so 18 of 60
+combinations of device corner, passives, supply and temperature had less than 8 codes of margin. The frequency
+DAC took its reference from the bias branch whose V_GS/Rg part falls with temperature, while the loop tail needed
+for 1 MHz rises with it, and the 42-square degeneration compressed gm against the tail, so the DAC's range of 2.5
+to 1 moved gm by much less.
+Fix: the frequency DAC takes the UT ln(K)/R replica alone (5.5 copies of its unit), the four loop transconductors
+have 16 squares of degeneration, and the DAC's fixed part is 80 units, which restores its range to 2.497 to 1.
+The lock code then spans 10.7 to 107.5 with the budgeted wiring. The bias start-up kick was made weaker, because at
+ss and 0 C a strong one held the PMOS gate near 0.1 V after a supply ramp and the loop latched with the kick on.
+
+## Q line after the degeneration change
+With 16 squares on the loop transconductors, the loop tail at lock fell by about 20%, the fold poles moved down,
+and Q at Q code 63 rose to 11.8 on the schematic and 16.6 on the extraction, with the Q line 55 to 66% off.
+Fix: the Q DAC's fixed parts and reference were widened by 1.44 times, so that each unit carries 0.69 of its
+former share, with gB's fixed part 4% below gq's. On the extraction Q at code 63 is then 10.33 to 10.87 and the
+line holds within 8.7 to 9.2%. The spread of Q at code 63 over mismatch (5% sigma) leaves one of 10 samples at
+9.77.
