@@ -147,13 +147,14 @@ dc_sensitivity).
 
 Every plot is made by `make plots`, which runs the three plot testbenches below at the typical corner with
 `signoff sim` and turns their output into PNG files with `scripts/plots.tcl` and gnuplot. None of these runs is
-part of CI.
+part of CI. The plots below were made on commit acda104, on a machine loaded by other runs, so their run times
+are longer than on an idle one.
 
 | Plot | Testbench | Netlist | Run time at tt |
 |---|---|---|---|
-| Bandpass and lowpass response | `plot_response` (`benches/core_response.sp`) | extracted biquad_core with the schematic DACs and bias | 64 s, one core |
-| Calibration trace | `plot_calibration` (`benches/top_cal.sp`) | whole circuit, schematic, logic in Icarus | 666 s, one core |
-| Output noise density | `plot_noise` (`benches/core_noise.sp`) | extracted biquad_core with the schematic DACs and bias | 56 s, one core |
+| Bandpass and lowpass response | `plot_response` (`benches/core_response.sp`) | extracted biquad_core with the schematic DACs and bias | 121 s, one core |
+| Calibration trace | `plot_calibration` (`benches/top_cal.sp`) | whole circuit, schematic, logic in Icarus | 969 s, one core |
+| Output noise density | `plot_noise` (`benches/core_noise.sp`) | extracted biquad_core with the schematic DACs and bias | 530 s, one core |
 
 ![Bandpass and lowpass response at Q = 2, 4 and 8](response.png)
 
