@@ -214,7 +214,9 @@ it. Where that test or run is not built yet, the row says so, and the gap stands
      - moderate
      - X keeps its two 0.1 pF units. With 118 to 123 fF of wiring a side, ``f0_shift_q`` is 3.06 to 3.22% on the
        extraction and ``follower_stability`` 61.6 deg at fast_hot, so smaller units would break the margin and
-       the f0 shift waits on a shorter X (``dulcet:spec:f0_shift_q`` in ``signoff/pending``).
+       the f0 shift waits on a shorter X (``dulcet:spec:f0_shift_q`` in ``signoff/pending``). On the extraction
+       of ``biquad_net``, with its fold-node wiring, the margin is 54.4 to 60.8 deg (``make extraction``, the
+       ``extraction`` entry of ``signoff/pending``).
      - ``f0_shift_q`` and ``follower_stability`` at every corner and at the crossings.
    * - R28
      - Power-up with the reference running aborted at 85 C, with the divider's ladder floating between its off end

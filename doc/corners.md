@@ -169,6 +169,27 @@ squares, the same sweep spanned codes 3.4 to 223.7 and 18 combinations missed.
 | fs_fastrc_highv_cold | fs | bcs | 1.32 | 0 | 1.6539 | 0.1679 | 0.4199 | 0.522 | 10.7 | +2.9 | pass |
 | fs_fastrc_highv_hot | fs | bcs | 1.32 | 85 | 1.3652 | 0.2067 | 0.5130 | 0.659 | 13.3 | +3.3 | pass |
 
+## Whole circuit on the extraction
+
+`make extraction` runs `top_cal` and `ota_loop` from `benches/extraction.toml`, which holds the extraction of the
+drawn `biquad_net` itself, fold nodes included, and takes the wire loads of `spice/core_wires.spice` away. It ran
+once on commit bf95bf5 at the three corners, six runs at once on a machine shared with other runs.
+
+| Figure | Limit | tt | slow_cold | fast_hot | Schematic with wire loads (tt, slow_cold, fast_hot) |
+|---|---|---|---|---|---|
+| `ota_loop` cmfb_pm_deg | at least 45 deg | 50.96 | 50.03 | 49.82 | 75.9, 75.0, 75.7 |
+| `ota_loop` follower_pm_deg | at least 60 deg | 56.44 | 60.84 | 54.43 | 64.8, 64.4, 61.6 |
+| `ota_loop` cm_offset_mv | none | 15.18 | 14.58 | 18.03 | |
+| `top_cal` | | stopped | stopped | stopped | |
+
+The three `top_cal` runs were stopped by hand after 65 CPU minutes each, with no figure, to free the machine for
+CI. A schematic run takes 15 to 18 CPU minutes, so a run on the extraction costs more than 3.6 times as much.
+
+On the extraction, gB's loop at X has 54.4 deg of margin at fast_hot and 56.4 deg at tt, below the 60 deg of
+`follower_stability`, and the common-mode loops keep about 50 deg against 75 deg on the schematic. The 20 to 23 fF
+on every fold node adds phase in every loop of the core that the wire loads on BP, LP and X do not model, so the
+CI rows on the schematic overstate both margins by 14 to 25 deg.
+
 ## Misses
 
 The Q rows miss at the crossings on the extraction. Q at code 63 runs from 9.10 to 13.21 and the Q line deviates
