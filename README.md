@@ -77,7 +77,7 @@ its last value. QT selects Qt: 00 gives 2, 01 gives 4, 10 gives 8 and 11 gives 4
 
 ## Results so far
 
-Every figure below comes from one whole `signoff run` that `.ci/run` made on a clean clone of commit d2f3645. The
+Every figure below comes from one whole `signoff run` that `.ci/run` made on a clean clone of commit d2f3645, before the core was redrawn and before the loop degeneration, the frequency DAC's reference and the Q DAC were changed, so none of them describes the current design. The current figures of the drawn core are in the wiring table below and in `doc/corners.md`, each naming its run. The
 core benches (`core_qsweep`, `core_hd3`, `core_noise`, `core_q63`, `core_dc`) simulate the extraction of the drawn
 `biquad_core`. `top_cal` and `ota_loop` hold the schematic `biquad_net` with the wire loads of the extraction on
 BP, LP and X, because a whole-circuit run on the extraction takes about an hour. Every other block is a schematic

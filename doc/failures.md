@@ -316,3 +316,14 @@ Fix: the Q DAC's fixed parts and reference were widened by 1.44 times, so that e
 former share, with gB's fixed part 4% below gq's. On the extraction Q at code 63 is then 10.33 to 10.87 and the
 line holds within 8.7 to 9.2%. The spread of Q at code 63 over mismatch (5% sigma) leaves one of 10 samples at
 9.77.
+
+## Whole-circuit stop at power-down at ss_cold_fastrc
+`top_cal` at the ss_cold_fastrc crossing on commit bf95bf5 stopped with a vanishing time step at 324.5 us, 4 us
+after CAL_DONE, while the detector and divider power down, with the divider's resistor model warning of a voltage
+past its range. Cause not found and no fix yet. It stands in the `crossings` entry of `signoff/pending`.
+
+## Loop margins lower on the extraction
+`make extraction` on commit bf95bf5 gave gB's follower loop 54.4 deg at fast_hot and the common-mode loops about
+50 deg, against 61.6 and 75 deg on the schematic with wire loads on BP, LP and X, because the 20 to 23 fF on
+every fold node is not in those loads. No fix yet. It stands in the `extraction` entry of `signoff/pending`.
+
