@@ -75,14 +75,13 @@ logic-bench:
 
 # Datasheet plots from runs at the typical corner outside CI, about 15 minutes. gnuplot must be
 # installed. The plot benches stand in a copy of the configuration under build/, because no row uses them.
-PLOT_BENCHES = plot_response plot_noise plot_calibration
+PLOT_BENCHES = plot_response core_noise plot_calibration
 
 plots: logic layout
 	@command -v gnuplot > /dev/null || { echo "plots: gnuplot is not installed (apt-get install gnuplot-nox)"; exit 1; }
 	mkdir -p build/plots
 	{ cat signoff/dulcet.toml; \
 	  printf '\n[[bench]]\nname = "plot_response"\ndeck = "benches/core_response.sp"\n'; \
-	  printf '\n[[bench]]\nname = "plot_noise"\ndeck = "benches/core_noise.sp"\n'; \
 	  printf '\n[[bench]]\nname = "plot_calibration"\ndeck = "benches/top_cal.sp"\nminutes = 45\n'; \
 	} > build/plots/plots.toml
 	@for bench in $(PLOT_BENCHES); do \

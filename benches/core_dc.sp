@@ -3,6 +3,13 @@ biquad core f0 and Q against input DC
 * codes near 1 MHz and Q = 4 at tt, from core_qsweep
 .param fcode=48 qcode=18 vdc=0
 
+* KLU with dynamic gmin stepping, as in core_qsweep
+* With the default solver each sample took 5 to 6 minutes on the extraction.
+.option klu gminsteps=1
+
+* start the operating point with the signal nodes at mid supply, as in core_qsweep
+.nodeset v(bpp)={vdd/2} v(bpn)={vdd/2} v(lpp)={vdd/2} v(lpn)={vdd/2}
+
 * supplies, codes, bias and converters
 .include benches/core_common.inc
 

@@ -4,6 +4,14 @@ biquad core HD3 at 80 mVpp
 * preset Q code, Q = 4 at tt in core_qsweep
 .param fcode=0 qcode=18 vamp=0 ftone=1meg
 
+* KLU with dynamic gmin stepping, as in core_qsweep
+.option klu gminsteps=1
+
+* start the operating point with the signal nodes at mid supply
+* Without it the extraction at tt found a second operating point at fcode 52, with f0
+* 10% below its neighbours, and the search ran through ten codes.
+.nodeset v(bpp)={vdd/2} v(bpn)={vdd/2} v(lpp)={vdd/2} v(lpn)={vdd/2}
+
 * supplies, codes, bias and converters
 .include benches/core_common.inc
 
@@ -23,6 +31,11 @@ clpn lpn vss 100f
 
 .control
 set num_threads=1
+
+* stop on an operating point that does not converge
+* Without this, ngspice falls back to the state at the end of a short transient.
+optran 1 1 1 0 1m 0
+
 set settle=14 periods=4 points=128
 
 * declare every result in the constants plot

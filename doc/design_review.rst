@@ -150,8 +150,8 @@ it. Where that test or run is not built yet, the row says so, and the gap stands
      - C is built from its parts, and the core's AC run is only the comparison.
      - ``model.agreement_pct`` (locked row ``model_agreement``): 1.17% at tt, 1.37% at slow_cold and 1.07% at
        fast_hot (``signoff sim`` of ``model`` at each corner). The planted fault ``fdac_g1_mirror_short`` (one of
-       the two g1 output mirror devices missing) moves it to 23.4% at tt and 24.0% at fast_hot, but at slow_cold
-       the model bench stops with no figure under it (``signoff/pending``). The planted fault
+       the two g1 output mirror devices missing) moved it to 23.4% at tt and 24.0% at fast_hot on commit d2f3645,
+       and the CI run on commit af618b5 found it caught at every corner (``doc/failures.md``). The planted fault
        ``ota_degeneration_half_length`` moves it to 19.6% at slow_cold.
    * - R20
      - The CI budget did not hold, and the f0-shift samples measured nothing.

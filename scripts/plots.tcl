@@ -98,7 +98,7 @@ proc plots::main {arguments} {
     set options [dict create \
         -response build/signoff/plots.sim.plot_response/spec/plot_response/tt \
         -trace build/signoff/plots.sim.plot_calibration/spec/plot_calibration/tt \
-        -noise build/signoff/plots.sim.plot_noise/spec/plot_noise/tt \
+        -noise build/signoff/plots.sim.core_noise/spec/core_noise/tt \
         -out doc \
         -work build/plots]
     if {[llength $arguments] % 2 != 0} {
@@ -166,7 +166,7 @@ proc plots::main {arguments} {
 
     # output noise density
     puts "plots: reading the noise density from $noise"
-    set figures [read_figures $noise/run.log {vn_uvrms fcode_1mhz}]
+    set figures [read_figures $noise/command.log {vn_uvrms fcode_1mhz}]
     set rows [read_table $noise/noise_density.txt {frequency onoise_spectrum}]
     set noise_rows {}
     foreach row $rows {

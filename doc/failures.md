@@ -251,8 +251,12 @@ and 24.0% at fast_hot, but at slow_cold the model bench stopped with no figure. 
 operating points after code 0 found the bias reference in a low-current state (if0 0.195 uA at code 1 against
 1.375 uA at code 0), and the model's check of its own tables stopped the run. A run with no figure does not count
 as caught. The sweep takes one operating point a code and nothing holds the bias's state between them.
-Fix: not yet. The fault stays in as a listed miss, and a second model-fed fault, `ota_degeneration_half_length`
-(the schematic degeneration at half the drawn length), moves the agreement to 19.6% at slow_cold.
+A second model-fed fault, `ota_degeneration_half_length` (the schematic degeneration at half the drawn length),
+moved the agreement to 19.6% at slow_cold.
+Fix: none made for this fault. After the frequency DAC changes of Frequency code off the ends of the DAC, the CI
+run on commit af618b5 found the fault caught at every corner under its pending row, so the row was removed. That
+run's output does not show the figure at each corner, and why the sweep no longer finds the low-current state was
+not studied.
 
 ## Whole-circuit abort during the supply ramp
 Two whole-circuit runs at 85 C (fs at 1.08 V, and tt at 1.32 V with mismatch) stopped with a vanishing time step
@@ -326,4 +330,17 @@ past its range. Cause not found and no fix yet. It stands in the `crossings` ent
 `make extraction` on commit bf95bf5 gave gB's follower loop 54.4 deg at fast_hot and the common-mode loops about
 50 deg, against 61.6 and 75 deg on the schematic with wire loads on BP, LP and X, because the 20 to 23 fF on
 every fold node is not in those loads. No fix yet. It stands in the `extraction` entry of `signoff/pending`.
+
+## Core benches stalled on the extraction
+In the clean-clone CI run on commit af618b5, `core_hd3` took about 30 minutes a corner and gave no figure at tt or
+fast_hot: at tt its operating point at fcode 52 landed in a second state with f0 10% below its neighbours, so the
+code search ran through ten codes, and at fast_hot the operating point hung in gmin stepping. `core_noise` took 8
+to 19 minutes and `core_dc` 5 to 6 minutes a sample. None of the three used KLU or started BP and LP at mid supply.
+With the sparse solver one operating point of the extracted core took about 530 Newton iterations at about 0.1 s
+each (267,536 fill-ins for 4,185 equations), against 255 iterations in 0.8 s with KLU.
+Fix: `core_hd3` and `core_dc` use KLU with dynamic gmin stepping, the mid-supply nodeset and no transient fallback,
+as `core_qsweep` does. `core_hd3` then takes 65 to 70 s a corner and `core_dc` 31 s a sample (single runs, `signoff sim`).
+`.noise` needs the sparse solver, so `core_noise` became a command bench of two decks: the code search with KLU,
+then one `.noise` run with the sparse solver at the code found. It gave the same noise at tt and fast_hot (252.252
+and 279.256 uV) in 117 and 155 s, against 527 s for the single deck at fast_hot.
 
