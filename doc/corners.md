@@ -200,8 +200,9 @@ less than gB's does. The fix is a gq whose degeneration ratio matches gB's, and 
 2.82 to 3.65% against its 3% limit, as it is at the locked corners, because X carries about 120 fF of wiring a
 side. Calibration still lands Q within 1.8% of Qt = 4 at every crossing where `top_cal` finished.
 
-`top_cal` at ss_cold_fastrc stopped at 324.5 us with a vanishing time step, 4 us after CAL_DONE, while the
-detector and divider power down. The same class of stop was met after power-down before (doc/failures.md).
+`top_cal` at ss_cold_fastrc stopped at 324.5 us with a vanishing time step, 1 us before CAL_DONE, at the clock
+edge of the last Q decision, with the comparator's two inputs 8 uV apart (doc/failures.md, Whole-circuit stop at
+the last Q decision at ss_cold_fastrc). A rerun on commit 66cf1e8 stopped at the same time.
 
 ## Not run
 

@@ -321,10 +321,17 @@ former share, with gB's fixed part 4% below gq's. On the extraction Q at code 63
 line holds within 8.7 to 9.2%. The spread of Q at code 63 over mismatch (5% sigma) leaves one of 10 samples at
 9.77.
 
-## Whole-circuit stop at power-down at ss_cold_fastrc
-`top_cal` at the ss_cold_fastrc crossing on commit bf95bf5 stopped with a vanishing time step at 324.5 us, 4 us
-after CAL_DONE, while the detector and divider power down, with the divider's resistor model warning of a voltage
-past its range. Cause not found and no fix yet. It stands in the `crossings` entry of `signoff/pending`.
+## Whole-circuit stop at the last Q decision at ss_cold_fastrc
+`top_cal` at the ss_cold_fastrc crossing on commit bf95bf5 stopped with a vanishing time step at 324.5 us. This
+was first put down as 4 us after CAL_DONE, during the detector's power-down, but CAL_DONE rises 320.5 us after EN,
+which rises at 5 us, so the stop falls 1 us before CAL_DONE, at the clock edge of the last Q decision. A rerun on
+commit 66cf1e8 (KLU) stopped at the same time. A run of the same deck from 318 us with every node saved shows the
+two lowpass outputs at the comparator input 8 uV apart at 324.5 us and crossing zero at about 7 uV/ns (at the
+same phase of each clock period they were 154 uV apart at 318.5 us and 27 uV at 323.5 us), with nothing else
+moving but the clock edge and the reference tone. The latch starts from a nearly balanced state, and ngspice ends
+in a vanishing step where a real latch would resolve on its noise.
+Fix: not made. A comparator that resolves a balanced input in simulation (a small hysteresis, or a bench noise
+source at the comparator input) is the next step. It stands in the `crossings` entry of `signoff/pending`.
 
 ## Loop margins lower on the extraction
 `make extraction` on commit bf95bf5 gave gB's follower loop 54.4 deg at fast_hot and the common-mode loops about
