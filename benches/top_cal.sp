@@ -3,9 +3,6 @@
 * The run is long, and a relative tolerance of 1e-3 keeps it near ten CPU minutes.
 .option reltol=1e-3
 
-* KLU, because the sparse solver fills the extracted core densely
-.option klu
-
 .param tstep=360u
 .param tref=0
 .param vrefofs=0

@@ -136,8 +136,8 @@ it. Where that test or run is not built yet, the row says so, and the gap stands
        ``biquad_core``. The layout key of ``biquad_core`` in ``signoff/dulcet.toml`` makes the core benches
        (``core_qsweep``, ``core_hd3``, ``core_noise``, ``core_q63``, ``core_dc``) and the model bench's core AC
        run simulate its extraction. ``ota_loop`` and ``top_cal`` hold the schematic ``biquad_net`` with the
-       extraction's wiring on BP, LP and X as wire loads, typed into ``benches/ota_loop.sp`` and
-       ``spice/dulcet_analog.spice`` (R26).
+       extraction's wiring on BP, LP and X as wire loads, held in one cell, ``spice/core_wires.spice`` (R26).
+       ``make extraction`` runs both on the extraction of ``biquad_net`` outside CI.
    * - R18
      - A detector offset put at the linear pair barely moves the model's f0.
      - serious
@@ -208,12 +208,15 @@ it. Where that test or run is not built yet, the row says so, and the gap stands
      - ``top_cal`` and ``ota_loop`` in CI hold the schematic ``biquad_net`` with the extraction's wiring on BP, LP
        and X in one cell, ``spice/core_wires.spice``. ``benches/extraction.toml`` holds the extracted
        ``biquad_net`` and an empty ``core_wires`` instead, and ``make extraction`` runs both benches on it.
-     - The record of ``make extraction`` in ``doc/corners.md``.
+     - The record of ``make extraction`` on commit 66cf1e8 in ``doc/corners.md``: ``top_cal`` calibrates on the
+       extraction at the three corners (f0 error 1.18 to 1.75%, Q error 0.99 to 2.31%) in 17 to 19 CPU minutes a
+       run, and ``ota_loop`` gives the margins of R27.
    * - R27
      - X's total capacitance sets both the f0 shift and gB's loop margin.
      - moderate
      - X keeps its two 0.1 pF units. With 118 to 123 fF of wiring a side, ``f0_shift_q`` is 3.06 to 3.22% on the
-       extraction and ``follower_stability`` 61.6 deg at fast_hot, so smaller units would break the margin and
+       extraction and ``follower_stability`` 68.4 to 70.1 deg on the schematic with wire loads (``signoff run``
+       on commit 62017bf), so smaller units would break the margin and
        the f0 shift waits on a shorter X (``dulcet:spec:f0_shift_q`` in ``signoff/pending``). On the extraction
        of ``biquad_net``, with its fold-node wiring, the margin is 54.4 to 60.8 deg (``make extraction``, the
        ``extraction`` entry of ``signoff/pending``).

@@ -172,23 +172,48 @@ squares, the same sweep spanned codes 3.4 to 223.7 and 18 combinations missed.
 ## Whole circuit on the extraction
 
 `make extraction` runs `top_cal` and `ota_loop` from `benches/extraction.toml`, which holds the extraction of the
-drawn `biquad_net` itself, fold nodes included, and takes the wire loads of `spice/core_wires.spice` away. It ran
-once on commit bf95bf5 at the three corners, six runs at once on a machine shared with other runs.
+drawn `biquad_net` itself, fold nodes included, and takes the wire loads of `spice/core_wires.spice` away. It also
+runs `top_cal` at Qt = 8 at slow_cold, and all its benches use KLU. It ran on commit 66cf1e8, where the KLU
+option stood in `benches/top_cal.sp` itself at the three corners, seven runs at once with no
+other simulation running: 1,203 s wall and 4,369 CPU seconds in all, of which each `top_cal` took 17 to 19 CPU
+minutes and each `ota_loop` under a minute. Before `top_cal` moved to KLU (commit 66cf1e8), its runs on the
+extraction were stopped by hand after 65 CPU minutes each with no figure (commit bf95bf5), because the sparse
+solver fills the extracted matrix densely (doc/failures.md, Core benches stalled on the extraction).
 
-| Figure | Limit | tt | slow_cold | fast_hot | Schematic with wire loads (tt, slow_cold, fast_hot) |
+| Figure | Limit | tt | slow_cold | fast_hot | Schematic with wire loads in CI (tt, slow_cold, fast_hot) |
 |---|---|---|---|---|---|
-| `ota_loop` cmfb_pm_deg | at least 45 deg | 50.96 | 50.03 | 49.82 | 75.9, 75.0, 75.7 |
-| `ota_loop` follower_pm_deg | at least 60 deg | 56.44 | 60.84 | 54.43 | 64.8, 64.4, 61.6 |
-| `ota_loop` cm_offset_mv | none | 15.18 | 14.58 | 18.03 | |
-| `top_cal` | | stopped | stopped | stopped | |
+| `top_cal` locked | 1 | 1 | 1 | 1 | 1, 1, 1 |
+| `top_cal` frequency and Q codes | 8 to 119 for f | 56, 20 | 105, 21 | 22, 22 | 54, 24; 102, 24; 20, 26 |
+| `top_cal` calibrated f0 | within 4% of 1 MHz | 1.0175 MHz | 1.0155 MHz | 1.0118 MHz | 1.31, 0.97, 0.56% off |
+| `top_cal` calibrated Q, Qt = 4 | within 15% of 4 | 3.907 | 3.960 | 4.088 | 0.30, 0.80, 1.77% off |
+| `top_cal` f0 and Q error | 4% and 15% | 1.75%, 2.31% | 1.55%, 0.99% | 1.18%, 2.21% | |
+| `top_cal` time to CAL_DONE | 350 us | 320.5 us | 320.5 us | 320.5 us | 320.5 us |
+| `top_cal` supply current | 50 uA at tt | 35.1 uA | 34.8 uA | 39.7 uA | 35.7, 35.1, 40.4 uA |
+| `top_cal` Qt = 8 at slow_cold | within 15% of 8 | | stopped at 276.0 us | | 8.50 (6.3%), Q code 63 |
+| `ota_loop` cmfb_pm_deg | at least 45 deg | 50.96 | 50.03 | 49.82 | 76.0, 75.0, 75.7 |
+| `ota_loop` follower_pm_deg | at least 60 deg | 56.44 | 60.84 | 54.43 | 68.6, 70.1, 68.4 |
 
-The three `top_cal` runs were stopped by hand after 65 CPU minutes each, with no figure, to free the machine for
-CI. A schematic run takes 15 to 18 CPU minutes, so a run on the extraction costs more than 3.6 times as much.
+The schematic column comes from one `signoff run signoff/dulcet.toml` in this checkout on commit 62017bf, with
+the core benches' solver changes of commit 748ee90 not yet committed; they do not touch `top_cal` or `ota_loop`.
+
+The whole circuit calibrates on the extraction at the three corners, with f0 within 1.75% and Q within 2.31% of
+their targets. The frequency codes lie 2 to 3 codes above those on the schematic with wire loads, and the Q codes
+2 to 4 codes lower, because the fold-node wiring raises Q at a given code (Q at code 63 is 10.3 to 10.9 on the
+extraction and about 8.4 on the schematic at slow_cold, `core_qsweep --schematic` in this checkout).
+
+The Qt = 8 run at slow_cold stopped with a vanishing time step at 276.0 us, during the second Q pass, at a
+falling clock edge, where that pass strobes the comparator. Its nodes were not saved. It is of the class of doc/failures.md, Whole-circuit stops at clock edges, whose cause
+is not found. On the
+schematic with wire loads the same calibration ends at Q code 63 with Q = 8.50, because Q at code 63 there is
+only about 8.4 before compression: `locked` is 0 in that run, which no row judges, and `q_error_qt8` passes
+at 6.3%. The CI model therefore understates Q at the top codes by the fold-node wiring that its wire loads leave
+out.
 
 On the extraction, gB's loop at X has 54.4 deg of margin at fast_hot and 56.4 deg at tt, below the 60 deg of
 `follower_stability`, and the common-mode loops keep about 50 deg against 75 deg on the schematic. The 20 to 23 fF
 on every fold node adds phase in every loop of the core that the wire loads on BP, LP and X do not model, so the
-CI rows on the schematic overstate both margins by 14 to 25 deg.
+CI rows on the schematic overstate the follower margin by 9 to 14 deg and the common-mode margin by about 25 deg. The `ota_loop` figures here equal those of the
+run on commit bf95bf5 to the printed digits.
 
 ## Misses
 
@@ -201,8 +226,8 @@ less than gB's does. The fix is a gq whose degeneration ratio matches gB's, and 
 side. Calibration still lands Q within 1.8% of Qt = 4 at every crossing where `top_cal` finished.
 
 `top_cal` at ss_cold_fastrc stopped at 324.5 us with a vanishing time step, 1 us before CAL_DONE, at the clock
-edge of the last Q decision, with the comparator's two inputs 8 uV apart (doc/failures.md, Whole-circuit stop at
-the last Q decision at ss_cold_fastrc). A rerun on commit 66cf1e8 stopped at the same time.
+edge of the last Q decision (doc/failures.md, Whole-circuit stops at clock edges). A rerun with KLU stopped at the
+same time.
 
 ## Not run
 

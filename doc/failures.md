@@ -321,17 +321,22 @@ former share, with gB's fixed part 4% below gq's. On the extraction Q at code 63
 line holds within 8.7 to 9.2%. The spread of Q at code 63 over mismatch (5% sigma) leaves one of 10 samples at
 9.77.
 
-## Whole-circuit stop at the last Q decision at ss_cold_fastrc
-`top_cal` at the ss_cold_fastrc crossing on commit bf95bf5 stopped with a vanishing time step at 324.5 us. This
-was first put down as 4 us after CAL_DONE, during the detector's power-down, but CAL_DONE rises 320.5 us after EN,
-which rises at 5 us, so the stop falls 1 us before CAL_DONE, at the clock edge of the last Q decision. A rerun on
-commit 66cf1e8 (KLU) stopped at the same time. A run of the same deck from 318 us with every node saved shows the
-two lowpass outputs at the comparator input 8 uV apart at 324.5 us and crossing zero at about 7 uV/ns (at the
-same phase of each clock period they were 154 uV apart at 318.5 us and 27 uV at 323.5 us), with nothing else
-moving but the clock edge and the reference tone. The latch starts from a nearly balanced state, and ngspice ends
-in a vanishing step where a real latch would resolve on its noise.
-Fix: not made. A comparator that resolves a balanced input in simulation (a small hysteresis, or a bench noise
-source at the comparator input) is the next step. It stands in the `crossings` entry of `signoff/pending`.
+## Whole-circuit stops at clock edges
+`top_cal` at the ss_cold_fastrc crossing on commit bf95bf5 stopped with a vanishing time step (2.5e-20 s) at
+324.5 us. This was first put down as 4 us after CAL_DONE, during the detector's power-down, but CAL_DONE rises
+320.5 us after EN, which rises at 5 us, so the stop falls 1 us before CAL_DONE, at a rising clock edge of the
+last Q decision. A rerun with KLU stopped at the same time. With `top_cal` on KLU (commit 66cf1e8), the CI run on
+commit af9d285 stopped the same way at slow_cold at 244.0 us, a falling clock edge in the second Q pass, where the
+sparse solver had completed that run in two CI runs, and the Qt = 8 run at slow_cold on the extraction stopped at
+276.0 us, also a falling edge in the second Q pass. Runs of the two schematic decks from 318 and 240 us with every
+node saved show each stop in the first 1.5 ns of the clock source's 5 ns edge, with the clock buffer's input
+part-way and nothing else moving but the reference tone. At ss_cold_fastrc the comparator's inputs were 8 uV
+apart and at slow_cold 19.6 mV apart, so a balanced comparator is not the common cause. A step of 2.5e-20 s points
+to two breakpoints meeting, the clock source's edge and an event of the logic in cosimulation, but this was not
+shown.
+Fix: not found. `top_cal` in `signoff/dulcet.toml` went back to the sparse solver, and only the extraction record
+(`benches/extraction.toml`) uses KLU. The stops stand in the `crossings` and `extraction` entries of
+`signoff/pending`.
 
 ## Loop margins lower on the extraction
 `make extraction` on commit bf95bf5 gave gB's follower loop 54.4 deg at fast_hot and the common-mode loops about
