@@ -77,58 +77,59 @@ its last value. QT selects Qt: 00 gives 2, 01 gives 4, 10 gives 8 and 11 gives 4
 
 ## Results so far
 
-Every figure below comes from one whole `signoff run` that `.ci/run` made on a clean clone of commit d2f3645, before the core was redrawn and before the loop degeneration, the frequency DAC's reference and the Q DAC were changed, so none of them describes the current design. The current figures of the drawn core are in the wiring table below and in `doc/corners.md`, each naming its run. The
-core benches (`core_qsweep`, `core_hd3`, `core_noise`, `core_q63`, `core_dc`) simulate the extraction of the drawn
-`biquad_core`. `top_cal` and `ota_loop` hold the schematic `biquad_net` with the wire loads of the extraction on
-BP, LP and X, because a whole-circuit run on the extraction takes about an hour. Every other block is a schematic
-with estimated wire loads. Rows marked model come from the real-number model, fed at each corner by block runs on the schematic and compared with an AC run of the extracted core. `top_cal` runs every analog block on transistors and the
-logic in Icarus through calibration, then fits the ring-down of BP after a 100 ns input pulse of 20 mV.
+Every figure below comes from one whole `signoff run` that `.ci/run` made on a clean clone of commit 9639a52 with
+an empty HOME and nothing else running, on 2026-12-24; the whole `.ci/run` took 24.4 minutes wall (156 CPU
+minutes). `signoff/dulcet.toml` ended OPEN (43 of 46 spec items, the three misses all in `signoff/pending`) and
+`signoff/dulcet_core.toml` PASS. The core benches (`core_qsweep`, `core_hd3`, `core_noise`, `core_q63`,
+`core_dc`) simulate the extraction of the drawn `biquad_core`. `top_cal` and `ota_loop` hold the schematic
+`biquad_net` with the extraction's wiring on BP, LP and X as wire loads (`spice/core_wires.spice`); the same two
+benches on the extraction itself are recorded in `doc/corners.md` (`make extraction`). Every other block is a
+schematic with estimated wire loads. Rows marked model come from the real-number model, fed at each corner by
+block runs on the schematic and compared with an AC run of the extracted core. `top_cal` runs every analog block
+on transistors and the logic in Icarus through calibration, then fits the ring-down of BP after a 100 ns input
+pulse of 20 mV. The full figure table is in `doc/datasheet.md`.
 
 | Figure | Limit | tt | slow_cold | fast_hot | Source | Bench |
 |---|---|---|---|---|---|---|
-| Calibrated f0 | within 4% of 1 MHz | 1.0049 MHz | 1.0080 MHz | 1.0139 MHz | schematic | `top_cal` |
-| Calibrated f0 error with the detector offset at either sign | 4% | 1.81% | 1.75% | 1.68% | model | `model` |
-| Model f0 against the transistor core at the model's codes | 3% | 1.17% | 1.37% | 1.07% | model and extracted | `model` |
-| Calibrated Q, Qt = 4 | within 15% of 4 | 3.997 | 4.000 | 3.987 | schematic | `top_cal` |
-| Calibrated Q error, Qt = 2, 4 and 8, offset at either sign | 15% | 1.41, 3.55, 7.13% | 1.31, 3.73, 7.15% | 0.09, 3.15, 4.73% | model | `model` |
-| Frequency and Q codes, model, Qt = 4 without offset | | 79, 18 | 120, 18 | 62, 19 | model | `model` |
-| Calibrated Q, Qt = 8 | within 15% of 8 | | 8.093 | | schematic | `top_cal`, qtarget 8 |
-| Frequency and Q codes after calibration | 8 to 119 for f | 79, 18 | 119, 18 | 64, 19 | schematic | `top_cal` |
+| Calibrated f0 | within 4% of 1 MHz | 1.0131 MHz | 1.0097 MHz | 1.0056 MHz | schematic | `top_cal` |
+| Calibrated Q, Qt = 4 | within 15% of 4 | 3.988 | 3.968 | 4.071 | schematic | `top_cal` |
+| Frequency and Q codes after calibration | at least 8 codes inside either end for f | 54, 24 | 102, 24 | 20, 26 | schematic | `top_cal` |
+| Calibrated Q, Qt = 8 (Q code 63, not locked) | within 15% of 8 | | 8.502 | | schematic | `top_cal`, qtarget 8 |
 | Time from enable to CAL_DONE | 350 us | 320.5 us | 320.5 us | 320.5 us | schematic | `top_cal` |
-| Supply current after calibration (VDD and VDDD) | 50 uA at tt | 45.0 uA | 48.1 uA | 49.0 uA | schematic | `top_cal` |
-| f0 and Q error, worst of 3 mismatch samples at tt | 4% and 15% | 1.38%, 2.76% | | | schematic | `top_cal` |
-| Detector offset referred to f0, worst of 20 mismatch samples | 1.5% | 0.72% | | | schematic | `detector` |
+| Supply current after calibration (VDD and VDDD) | 50 uA at tt | 35.7 uA | 35.1 uA | 40.4 uA | schematic | `top_cal` |
+| f0 and Q error, worst of 3 mismatch samples at tt | 4% and 15% | 1.13%, 5.96% | | | schematic | `top_cal` |
+| Calibrated f0 error in the model, detector offset at either sign | 4% | 1.83% | 2.05% | 1.57% | model | `model` |
+| Model f0 against the extracted core at the model's codes | 3% | 0.96% | 1.12% | 0.91% | model and extracted | `model` |
+| Calibrated Q error in the model, Qt = 2, 4 and 8 | 15% | 3.09, 5.71, 3.21% | 2.81, 5.08, 2.46% | 1.61, 5.03, 3.24% | model | `model` |
+| Detector offset referred to f0, worst of 20 mismatch samples | 1.5% | 0.42% | | | schematic | `detector` |
 | Move of the two-pass Q result with 10 mV of DC at the pair, worst of 20 samples | 1% of Qt | 0.33% | | | schematic | `detector_qpass` |
-| f0 change between the Q codes for Q = 2 and Q = 8 | 3% | 2.94% | 2.72% | 2.94% | extracted | `core_qsweep` |
-| Q at Q code 0 | at most 1.5 | 1.46 | 1.43 | 1.48 | extracted | `core_qsweep` |
-| Q at Q code 63 | at least 10 | 14.25 | 13.08 | 14.05 | extracted | `core_qsweep` |
-| Q at Q code 63, worst of 10 mismatch samples | at least 10 | 13.90 | | | extracted | `core_q63` |
-| Worst deviation of Q from the line 1.5 to 10 | 10% | 42.5% | 30.8% | 40.5% | extracted | `core_qsweep` |
-| f0 move per 10 mV of input DC, worst of 5 mismatch samples | 1% | 3.26% | | | extracted | `core_dc` |
-| Frequency code for f0 = 1 MHz, core alone | | 75 | 113 | 58 | extracted | `core_qsweep` |
-| HD3 at 80 mVpp differential at BP, Q code 18 | -40 dBc | -50.4 dBc | -50.9 dBc | -52.2 dBc | extracted | `core_hd3` |
-| Output noise, 10 kHz to 10 MHz, Q code 18 | 400 uVrms | 308 uVrms | 297 uVrms | 334 uVrms | extracted | `core_noise` |
-| OTA output loss on BP and LP at 1 MHz | 1% of g | 0.56% | 0.67% | 0.55% | schematic | `ota_ac` |
-| Common-mode loop margin, worst of BP, LP, X | at least 45 deg | 75.8 deg | 74.9 deg | 75.6 deg | schematic | `ota_loop` |
-| Margin of gB tied as a resistor at X | at least 60 deg | 68.8 deg | 68.7 deg | 68.5 deg | schematic | `ota_loop` |
-| Worst output common mode against VCM in the core | | 27.3 mV | 25.4 mV | 33.7 mV | schematic | `ota_loop` |
-| Bias start-up after enable or supply ramp | 10 us | 7.6 us | 9.7 us | 3.6 us | schematic | `bias_start` |
-| Spread of the four frequency DAC outputs, worst of 20 samples | 1% | 0.61% | | | schematic | `dac_match` |
+| f0 change between the Q codes for Q = 2 and Q = 8 | 3% | 3.06% | 3.22% | 3.11% | extracted | `core_qsweep` |
+| Q at Q code 0 | at most 1.5 | 1.429 | 1.421 | 1.437 | extracted | `core_qsweep` |
+| Q at Q code 63 | at least 10 | 10.87 | 10.33 | 10.53 | extracted | `core_qsweep` |
+| Q at Q code 63, worst of 10 mismatch samples | at least 10 | 9.77 | | | extracted | `core_q63` |
+| Worst deviation of Q from the line 1.5 to 10 | 10% | 8.73% | 9.22% | 9.00% | extracted | `core_qsweep` |
+| f0 move per 10 mV of input DC, worst of 5 mismatch samples | 1% | 2.60% | | | extracted | `core_dc` |
+| HD3 at 80 mVpp differential at BP, Q code 18 | -40 dBc | -46.7 dBc | -46.7 dBc | -47.5 dBc | extracted | `core_hd3` |
+| Output noise, 10 kHz to 10 MHz, Q code 18 | 400 uVrms | 252 uVrms | 238 uVrms | 279 uVrms | extracted | `core_noise` |
+| OTA output loss on BP and LP at 1 MHz | 1% of g | 0.47% | 0.54% | 0.47% | schematic | `ota_ac` |
+| Common-mode loop margin, worst of BP, LP, X | at least 45 deg | 76.0 deg | 75.0 deg | 75.7 deg | schematic | `ota_loop` |
+| Margin of gB tied as a resistor at X | at least 60 deg | 68.6 deg | 70.1 deg | 68.4 deg | schematic | `ota_loop` |
+| Bias reference loop margin | at least 45 deg | 66.8 deg | 63.4 deg | 85.9 deg | schematic | `bias_loop` |
+| Bias start-up after enable or supply ramp | 10 us | 7.9 us | 8.4 us | 3.2 us | schematic | `bias_start` |
+| Power-up with the reference tone running, ramps of 1 and 100 us | passes | passes | passes | passes | schematic | `powerup` |
+| Spread of the four frequency DAC outputs, worst of 20 samples | 1% | 0.62% | | | schematic | `dac_match` |
 | Comparator kick on the lowpass outputs | 10 mV | 1.97 mV | 1.46 mV | 2.65 mV | schematic | `comparator` |
 | Failures of the logic bench around the model, unknown outputs after reset | 0, 0 | 0, 0 | | | logic | `logic` |
 | Route violations, setup slack at the slow corner, hold slack at the fast corner | 0, 0 ns, 0 ns | 0, 298.8 ns, 0.126 ns | | | logic | `flow` |
 
-The Q line deviation and the DC sensitivity miss on the extracted core and stand in `signoff/pending`. About 30 fF
-of wiring on the fold nodes of each drawn OTA adds excess phase, which raises Q at the top Q codes (Q at code 63
-is 10.8 on the schematic and 14.3 on the extraction at tt). The calibration measures Q and is not disturbed by
-this, but the Q code no longer follows a straight line. On the schematic the deviation is 5.5 to 8.0%.
-
-Several figures sit within 5% of their limit. The f0 shift between Q = 2 and Q = 8 (2.94% of 3%) comes from the
-127 fF of wiring a side at X, which a more compact OTA would cut. The frequency code at slow_cold (119, 8 codes
-from the end) carries the wire loads of the extraction, about 6% of C on BP. Q at code 0 (1.48 of 1.5) rises
-with the same excess phase as the Q line. The bias start-up at slow_cold (9.7 of 10 us) is timed from the start
-of the supply ramp, and start-up fires near 0.86 V, about 8 us in. The supply current is held only at tt, where
-it is 45.0 uA, and reaches 49.0 uA at fast_hot. The noise figure is an estimate from .noise on the core alone.
+Three rows miss and stand in `signoff/pending`: the f0 shift between Q = 2 and Q = 8 (3.06 to 3.22% of 3%), Q at
+code 63 in one of 10 mismatch samples (9.77), and the f0 move with input DC (2.3 to 2.6% per 10 mV). The f0 shift
+comes from the 118 to 123 fF of wiring a side at X, against the plan's 40 fF. The drawn OTAs carry 20 to 23 fF on
+each fold node, which adds excess phase and raises Q at the top Q codes; the wire loads of `top_cal` leave it out,
+so Q at code 63 on the schematic is 8.42 at slow_cold (`signoff sim ... core_qsweep --schematic`) and the calibration at Qt = 8 ends at Q code 63 (Q = 8.50, 6.3%
+off, which `q_error_qt8` passes). On the extraction itself Q at code 63 is 10.3 to 10.9. The same fold-node wiring
+takes gB's loop margin to 54.4 to 60.8 deg on the extraction (`make extraction`), below the 60 deg that the
+schematic with wire loads meets. The supply current is 35.7 uA at tt, above the 30 uA stretch.
 
 The drawn core is 240.1 by 394.2 um (94,804 um2). The capacitor array stands in the middle, g0, g1 and g2 along
 its top edge, and gq, gB and gA with the two X units along its bottom edge. The script reads every device size
@@ -165,7 +166,7 @@ Runs outside CI from earlier revisions are recorded in `doc/design_review.rst` (
     make crossings  # every bench at the crossings of the ranges, about 3.5 CPU hours, recorded in doc/corners.md
     make freq-reach # the lock code at all 60 combinations of the ranges' ends, about 7 CPU minutes
     make wiring     # the extracted wiring of the drawn core against its budget
-    make extraction # top_cal and ota_loop on the extracted core at the three corners, outside CI
+    make extraction # top_cal and ota_loop on the extracted core at the three corners and Qt = 8, about 73 CPU minutes, outside CI
     make flow       # the OpenROAD flow of the calibration logic alone, about two minutes
     make logic-bench    # the logic's bench around the model and its reset test
     make model-records  # calibration in the model over the detector offset, Qt and corners, into doc/model.md
