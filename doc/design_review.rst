@@ -158,7 +158,8 @@ it. Where that test or run is not built yet, the row says so, and the gap stands
      - serious
      - ``top_cal`` rows first, the frequency DAC match from operating points (``dac_match``), the core samples on
        Q at code 63 (``core_q63``), and three whole-circuit samples.
-     - The time of each CI run, recorded with each landing. Project rows ``fdac_match`` (20 samples),
+     - The time of each CI run, recorded with each landing: 24.4 minutes wall for the clean-clone ``.ci/run`` on
+       commit 9639a52, after the core benches on the extraction moved to KLU. Project rows ``fdac_match`` (20 samples),
        ``q_range_high_mismatch`` (10 samples) and ``function_mismatch``, ``f0_error_mismatch`` and
        ``q_error_mismatch`` (3 samples).
    * - R21
