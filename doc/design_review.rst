@@ -104,8 +104,12 @@ it. Where that test or run is not built yet, the row says so, and the gap stands
      - serious
      - The Q search feeds the filter from the tap that puts 40 mVpp at BP at the target (T-half for Qt = 8, T1 for 4,
        T2 for 2), and the linear pair compares BP+ with T4+.
-     - Project row ``q_error_qt8``: whole-circuit calibration at Qt = 8 at slow_cold gives Q = 8.09 (1.2%). At Qt = 2
-       at fast_hot, run once, it gives Q = 1.90 (5.1%) and f0 1.6% high (``top_cal`` with qtarget 2, schematic).
+     - Project row ``q_error_qt8``: whole-circuit calibration at Qt = 8 at slow_cold gave Q = 8.09 (1.2%) on commit
+       d2f3645. At Qt = 2 at fast_hot, run once, it gave Q = 1.90 (5.1%) and f0 1.6% high (``top_cal`` with
+       qtarget 2, schematic). In the clean-clone CI run on commit 9639a52 it gives Q = 8.50 (6.3%), but the search
+       runs to Q code 63 again, now because the CI model's Q at code 63 is 8.42 without the fold-node wiring, and
+       the same run on the extraction stopped at a clock edge (``qt8-lock`` in ``signoff/pending``,
+       ``doc/failures.md``).
    * - R14
      - With the selector swap, the linear pair's own offset leak survives the falling-edge pass.
      - serious

@@ -126,9 +126,10 @@ Three rows miss and stand in `signoff/pending`: the f0 shift between Q = 2 and Q
 code 63 in one of 10 mismatch samples (9.77), and the f0 move with input DC (2.3 to 2.6% per 10 mV). The f0 shift
 comes from the 118 to 123 fF of wiring a side at X, against the plan's 40 fF. The drawn OTAs carry 20 to 23 fF on
 each fold node, which adds excess phase and raises Q at the top Q codes; the wire loads of `top_cal` leave it out,
-so Q at code 63 on the schematic is 8.42 at slow_cold (`signoff sim ... core_qsweep --schematic`) and the calibration at Qt = 8 ends at Q code 63 (Q = 8.50, 6.3%
+so Q at code 63 on the schematic is 8.42 at slow_cold (`signoff sim signoff/dulcet.toml core_qsweep --corner
+slow_cold --schematic` on commit 62017bf) and the calibration at Qt = 8 ends at Q code 63 (Q = 8.50, 6.3%
 off, which `q_error_qt8` passes). On the extraction itself Q at code 63 is 10.3 to 10.9. The same fold-node wiring
-takes gB's loop margin to 54.4 to 60.8 deg on the extraction (`make extraction`), below the 60 deg that the
+takes gB's loop margin to 54.4 to 60.8 deg on the extraction (`make extraction` on commit 66cf1e8), below the 60 deg that the
 schematic with wire loads meets. The supply current is 35.7 uA at tt, above the 30 uA stretch.
 
 The drawn core is 240.1 by 394.2 um (94,804 um2). The capacitor array stands in the middle, g0, g1 and g2 along

@@ -154,7 +154,7 @@ are longer than on an idle one.
 |---|---|---|---|
 | Bandpass and lowpass response | `plot_response` (`benches/core_response.sp`) | extracted biquad_core with the schematic DACs and bias | 121 s, one core |
 | Calibration trace | `plot_calibration` (`benches/top_cal.sp`) | whole circuit, schematic, logic in Icarus | 969 s, one core |
-| Output noise density | `core_noise` (`benches/core_noise.tcl`: code search with KLU, then `.noise`) | extracted biquad_core with the schematic DACs and bias | 117 s, one core (before the split into two decks, 530 s) |
+| Output noise density | `plot_noise` on acda104 (`benches/core_noise.sp`, then one deck); `make plots` now runs the CI bench `core_noise` (`benches/core_noise.tcl`: code search with KLU, then `.noise`) | extracted biquad_core with the schematic DACs and bias | 530 s, one core, on acda104; `core_noise` took 117 s at tt in `signoff sim` on commit 748ee90 |
 
 ![Bandpass and lowpass response at Q = 2, 4 and 8](response.png)
 

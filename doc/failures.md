@@ -356,3 +356,13 @@ as `core_qsweep` does. `core_hd3` then takes 65 to 70 s a corner and `core_dc` 3
 then one `.noise` run with the sparse solver at the code found. It gave the same noise at tt and fast_hot (252.252
 and 279.256 uV) in 117 and 155 s, against 527 s for the single deck at fast_hot.
 
+## Calibration at Qt = 8 runs to the top Q code in the CI model
+In the clean-clone CI runs on commits af618b5 and 9639a52, `top_cal` at Qt = 8 at slow_cold ended at Q code 63
+with Q = 8.50 and `locked` = 0. `q_error_qt8` passes at 6.3%, and no row judges `locked` at Qt = 8. The Q DAC's
+full scale was set from the extracted core, where Q at code 63 is 10.3 to 10.9, but `top_cal` holds the schematic
+core with wire loads on BP, LP and X only, and there Q at code 63 is 8.42 at slow_cold (`core_qsweep --schematic`
+on commit 62017bf). The fold-node wiring of the drawn OTAs, about 20 fF a node, is missing from those loads. On
+the extraction itself the Qt = 8 run stopped at a clock edge (Whole-circuit stops at clock edges).
+Fix: not made. Either the fold-node wiring reaches its 10 fF budget, which brings the two models together, or
+the CI model carries it. It stands as `qt8-lock` in `signoff/pending`.
+
