@@ -74,7 +74,8 @@ logic-bench:
 .PHONY: plots datasheet-table
 
 # Datasheet plots from runs at the typical corner outside CI, about 15 minutes. gnuplot must be
-# installed. The plot benches stand in a copy of the configuration under build/, because no row uses them.
+# installed. plot_response and plot_calibration stand in a copy of the configuration under build/, because no
+# row uses them; the noise plot takes the CI bench core_noise from the same copy.
 PLOT_BENCHES = plot_response core_noise plot_calibration
 
 plots: logic layout
